@@ -1,0 +1,214 @@
+Design review
+=============
+
+The plan of the pixel (ATRIS Architecture) was reviewed before any design
+work began. The table below lists the faults that this review showed with a
+failing case, the fix that the plan now carries, and the test or run that
+covers each one. No row of the specification was eased by the fixes. You can
+find the full working of every case under the same identifier in the design
+review of the plan.
+
+The last column tells you whether the coverage exists yet. At present the fs
+testbench runs in CI on the extracted netlist at the tt, slow and fast corners.
+It drives 10 nA for one 100 us frame after FRST at the nominal trim code and
+prints ``fs_count_untrimmed`` and ``supply_ua``. A pytest case compares the
+simulated full-scale count at tt with ``floor(Tframe*Isens/(Creset*Vth))``,
+taking Creset and Vth from the operating point of the same run. None of the
+other covering tests or runs is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 26 8 22 16 16
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists yet
+   * - DR-1
+     - The input node sags during the dump and bows the transfer.
+     - A hand-sized pixel at I1 = 200 nA gave an un-quantised INL of 0.84
+       count over 16 currents from 0.1 nA to 10 nA, and 1.14 count at
+       I1 = 150 nA, against the 1 count row. The 5-current short form read
+       19 % below the 16-current figure.
+     - high
+     - The model carries the dump residue, the finite CTIA gain and the
+       photocurrent integrated during Tres. I1 is sized against the INL row.
+     - The inl testbench at 16 currents on the extracted netlist before each
+       release, ``atris compare`` on ``inl_counts`` for 5 and for 16
+       currents, and one model point against a schematic simulation.
+     - no: the inl testbench, the model and ``atris compare`` are not built
+       yet
+   * - DR-2
+     - Tres cannot last five time constants.
+     - With the 97 fF photodiode the CTIA time constant is about 60 ns, and a
+       60 ns Tres leaves 37 % of the packet unsettled. Five time constants
+       plus the precharge exceed the 341 ns period at 293 counts.
+     - high
+     - Tres is about 3 tau with its residue modelled. The optimiser holds the
+       dump and precharge settling at the largest count and trim code of
+       every corner.
+     - Unit tests of the settling conditions with a case just past each
+       limit, the fs and inl testbenches at the fast corner, and the
+       crossings run.
+     - partly: the fs testbench runs at the fast corner at the nominal code.
+       The settling tests, the inl testbench and the crossings run are not
+       built yet.
+   * - DR-3
+     - The trim does not reach the fast corner.
+     - Process and passives raise the fast count by about 27 %, which needs
+       I2/I1 = 2.23 at r = 20, above the planned top of 2. The top code also
+       doubles I2 and takes the supply near 0.9 uA.
+     - high
+     - The trim reaches 35 % of Vth each way (about 8:1 in I2/I1) around a
+       centred nominal code, and the supply is measured at the largest code.
+     - ``trim_code`` and ``supply_max_code_ua`` at every corner, and an
+       optimiser unit test where the reach falls one code short.
+     - no: the trim search and the optimiser are not built yet
+   * - DR-4
+     - The trim hides the ratio fault.
+     - With M1:M3 halved, the search at tt finds I2/I1 = 2 and the count
+       passes at tt and slow. Only the fast corner fails. Shrinking M3 changes
+       nothing, because M2 sets the packet and M3 only the trip point.
+     - high
+     - The fault patch halves M1. The count at the nominal code is a binding
+       row at tt (``fs_count_nominal``), and ``atris compare`` holds the trim
+       code within six codes of its prediction.
+     - Two ``[[fault]]`` entries, one failing ``spec:fs_count_nominal`` and
+       one failing the trim-code comparison.
+     - no: the fault patches, the trim search and ``atris compare`` are not
+       built yet
+   * - DR-5
+     - The mismatch budget leaves out the bias ratio.
+     - MP1 and MP2 with the periphery diodes add about 2.4 % to the
+       full-scale sigma, for a total near 3.6 %. A sigma from 30 samples is
+       itself uncertain by about 13 %.
+     - high
+     - The allocation in the plan (ATRIS Architecture, section Model and
+       optimiser), MP1 and MP2 in strong inversion with an overdrive of 0.4 V
+       or more, the matched area moved from M3 to M2, and a predicted sigma
+       of 2.4 % or less.
+     - The ``fs_sigma`` row with 30 samples in CI, ``make mc`` with 300
+       samples, and the predicted sigma against the 300-sample figure.
+     - no: Monte Carlo and the model are not built yet
+   * - DR-6
+     - The lowest current gives no period.
+     - At 0.1 nA in the slow corner a frame holds one or two pulses, and the
+       mean period and ``inl_counts`` are undefined. The inl and dark
+       testbenches also ran without the trim search that sets the count.
+     - high
+     - A current with fewer than five pulses in a frame runs for five
+       periods. Every testbench that judges a count repeats the 27 C trim
+       search.
+     - Unit tests of the post script with a one-pulse record, which must
+       fail, and a five-period record, and the inl testbench at the slow
+       corner.
+     - no: the post script, the inl testbench and the trim search are not
+       built yet
+   * - DR-7
+     - The INL comparison misses a factor of two.
+     - An absolute bound of 0.5 count passes a predicted 0.3 count against a
+       simulated 0.6 count, and also a bow of the wrong sign.
+     - medium
+     - A ratio of 0.75 to 1.33 where both values are above 0.2 count, within
+       0.1 count below that, and the sign of the full-scale deviation.
+     - Unit tests of ``atris compare`` with 0.3 against 0.6, with the values
+       swapped and with the sign swapped.
+     - no: ``atris compare`` is not built yet
+   * - DR-8
+     - M2 and M3 are not in weak inversion at the planned sizes.
+     - With a specific current of about 0.37 uA per square, M3 at 150 nA and
+       W/L = 1 sits near an inversion coefficient of 0.4. Even at 0.1 the
+       weak-inversion formula is off by about 11 %, and the 0.25 V of the
+       early probe came partly from the inversion level.
+     - high
+     - Gate voltages are read from the device tables at the real size and
+       current. The weak-inversion formula is kept as the limit and tested as
+       such, and unit transistors remain for matching.
+     - The vth testbench against the prediction, and a unit test where the
+       table lookup approaches n Ut ln(r) at low inversion.
+     - no: the device tables and the vth testbench are not built yet
+   * - DR-9
+     - The CTIA time constant is about 2.5 times its budget.
+     - With the real loads (97 fF photodiode, 24 fF Creset and the M1 gate at
+       the input, a matched M3 gate at the output) tau is about 130 ns at tt
+       and 145 ns at slow, against 50 ns. A 180 ns Tres then loses 3.7 to
+       4.6 % of the packet, and 3 tau no longer fits in the slow period,
+       where M3 would never re-arm.
+     - high
+     - M3 is one small device outside the matched set, and tau is modelled
+       with the output load. The period must hold Tres + Tpre + the
+       comparator delay at the largest count of every corner.
+     - A unit test of the time-constant formula against a schematic step
+       response at one point, and the fs testbench at the slow corner.
+     - partly: the fs testbench runs at the slow corner. The unit test of the
+       time constant is not built yet.
+   * - DR-10
+     - The supply current exceeds 1 uA at the largest trim code.
+     - At code 63 the branches draw 200 + 200 + 396 nA, and about 50 fF of
+       logic switching at 2.6 MHz adds 0.42 to 0.50 uA, for 1.2 to 1.3 uA in
+       all. Periphery branches on the measured supply would add more.
+     - high
+     - M3 and the delays get their own low untrimmed bias, and the logic has
+       few and small nodes. The periphery branches sit on a separate supply
+       in the testbench, SPIKE drives a defined 10 fF, and the supply is
+       measured at the code of every corner and at both ends of the trim.
+     - ``supply_ua`` at the found code (the row), with
+       ``supply_low_code_ua`` and ``supply_high_code_ua`` as figures held as
+       goals.
+     - partly: the fs testbench prints ``supply_ua`` at the nominal code at
+       every corner. The found code and both ends of the trim are not
+       measured yet.
+   * - DR-11
+     - Crowbar current flows in the delay stages.
+     - The 180 ns delay node ramps at about 9 mV/ns, and a minimum inverter
+       sensing it has both devices on for about 170 ns. That costs 0.15 to
+       0.3 pC a pulse, or 0.4 to 0.8 uA at full scale, and the next stage
+       also sees a slow edge.
+     - high
+     - Every stage driven by a slowly moving node is current-limited or
+       hysteretic.
+     - ``supply_ua`` at full scale at every corner on the extracted netlist,
+       and the supply predicted per stage and compared.
+     - partly: ``supply_ua`` at full scale runs at every corner on the
+       extracted netlist. The prediction per stage and its comparison are not
+       built yet.
+   * - DR-12
+     - The precharge does not fit at the code of the slow corner.
+     - After trim at the slow corner I2 falls to 74 nA, and TH needs 268 ns
+       for slew and five time constants while 241 ns remain. Raising I2
+       breaks DR-10, and raising I1 through the shared bias raises I3 too.
+     - high
+     - Low codes raise I1 and high codes raise I2, each on its own bias line,
+       and no branch runs below its nominal current. The precharge has a
+       fixed length Tpre, and the M2 gate is counted on node TH.
+     - The fs and inl testbenches at the code of every corner, and the
+       crossings run (slow and cold gives the low code with a short period).
+     - no: the trim search, the inl testbench and the crossings run are not
+       built yet, and the fs testbench runs only at the nominal code
+   * - DR-13
+     - A five-time-constant rule uses up the INL budget.
+     - A residue of 0.35 % of the packet that shrinks it only at high
+       currents gives +0.89 count at 255, and a 16-point least-squares fit
+       keeps 0.69 count of it. With the 0.55 count of the probe that is about
+       1.2 count, while the 5-current short form keeps only 0.36 count and
+       passes.
+     - medium
+     - Both phases have fixed lengths, which makes their residues the same
+       for every pulse. The settling conditions come from the INL row (the
+       moving part under 0.1 count).
+     - The 16-current inl testbench before each release, and
+       ``atris compare`` on both INL figures.
+     - no: the inl testbench and ``atris compare`` are not built yet
+
+The review found no fault in the budgets for area, dark count and CI time. It
+noted that the mismatch sum grows from 2.0 % to about 2.7 % at the code of the
+slow corner, which is under the 3 % row but over the 2.4 % target, and the
+optimiser therefore holds the target at the code of every corner.
+
+Second review
+=============
+
+The cases of the second review are entered here as they are worked.
