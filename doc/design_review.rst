@@ -211,4 +211,50 @@ optimiser therefore holds the target at the code of every corner.
 Second review
 =============
 
-The cases of the second review are entered here as they are worked.
+A second reading of the plan and the specification found the two cases below.
+Both held for the plan. Each was run on the first pixel at one corner before
+it was fixed or listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 26 8 22 16 16
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists yet
+   * - SR-1
+     - Light above full scale can lock the pixel.
+     - The plan guards the re-arm only up to 293 counts. At 13 nA the 3.92 fC
+       packet is used up in 302 ns, inside the 320 ns busy time, so an
+       edge-triggered pixel sees no new trip and stops counting until the
+       next FRST. At 10 times full scale the input node is driven below
+       ground, and the kit's diode_pw2nd_05v5 model then stops ngspice
+       (timestep too small), so that case could not even be simulated.
+     - high
+     - The latch is set by the comparator level, so a comparator that is
+       still tripped when the precharge ends starts a new cycle with a new
+       SPIKE edge. An anti-blooming nfet from VDD to IN, gated by TH, keeps
+       the input node from forward-biasing the photodiode.
+     - The overload testbench at 1.3, 2 and 10 times full scale, a row of the
+       project's own configuration (the smallest overload count may not fall
+       below the full-scale count of the same run), at every corner on the
+       extracted netlist.
+     - yes: on the schematic the margin is 65 to 81 counts over the three
+       corners
+   * - SR-2
+     - Five INL currents in CI pass pixels that fail the 16-current row.
+     - With fewer points the least-squares line follows the end points more
+       closely. A quadratic bow keeps 0.50 of its size with 5 even points and
+       0.62 with 16, so a true INL of 1.2 count reads 0.96. A top current 2
+       counts low reads 0.8 count with 5 points and 1.54 with 16.
+     - high
+     - Wherever the inl row is judged, CI included, the inl testbench runs
+       all 16 currents at every corner. A five-current run stays a quick
+       development target that reports no inl figure to signoff.
+     - The inl testbench and its row.
+     - no: the inl testbench is not built yet, and its pending row carries
+       the rule

@@ -113,12 +113,12 @@ C {lab_pin.sym} 20 770 0 0 {name=l73 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} -20 800 0 0 {name=l74 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 20 830 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 800 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 160 800 0 0 {name=MP3A L=4 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 160 800 0 0 {name=MP3A L=4 W=0.84 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 180 830 0 0 {name=l77 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 140 800 0 0 {name=l78 sig_type=std_logic lab=VB3}
 C {lab_pin.sym} 180 770 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 800 0 0 {name=l80 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 800 0 0 {name=MP3B L=4 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 800 0 0 {name=MP3B L=4 W=0.84 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 340 830 0 0 {name=l81 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 300 800 0 0 {name=l82 sig_type=std_logic lab=VB3}
 C {lab_pin.sym} 340 770 0 0 {name=l83 sig_type=std_logic lab=VDD}

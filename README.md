@@ -1,0 +1,71 @@
+# ATRIS
+
+ATRIS sizes, draws and verifies a spike-counting image-sensor pixel on SKY130: the reset-insensitive pulse-density-modulating (PDM) integrator of "A Novel DPS Integrator for Fast CMOS Imagers" (sections 3 and 4), built from the kit's 5 V devices and run from 3.3 V. The photocurrent is integrated on a single-transistor CTIA. Each time the integrator output reaches the comparator's trip point, the pixel dumps a fixed charge packet, Creset times the threshold TH - IN, back into the input node and fires one pulse on SPIKE. The column counter counts the pulses of one frame, so the full-scale code is floor(Tframe * Isens / (Creset * Vth)).
+
+This first release is hand sized. The sizing tool itself (device tables, model, optimiser and view writers) follows in later steps, and `signoff/pending` lists every part that is not built or not met yet.
+
+## Commands
+
+| Command | What it does |
+| --- | --- |
+| `make` | Netlists the schematics with xschem and draws both layouts with KLayout (`build/netlist`, `build/gds`) |
+| `make test` | Runs the unit tests, then `signoff run signoff/pdm_pixel.toml` on what was just built |
+| `bash .ci/run` | Installs the Python packages, then runs `make test`, as CI does |
+
+A whole `make test` takes about N minutes on 8 cores (see the closing figures below).
+
+## Tools
+
+The project needs these tools on the PATH: xschem, ngspice, Magic, Netgen, KLayout and `signoff`, with the SKY130 kit under `$PDK_ROOT`. The layout scripts run under `$PYTHON_EXE`, which has the `klayout` module. `signoff` is the project's sign-off: it runs the kit's DRC decks, LVS with Netgen, RC extraction with Magic and the testbenches on the extracted netlists at every corner of the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## The pixel
+
+The core (`pdm_core`) holds the integrator, the reference, the comparator, the two MIM capacitors and the logic. The pixel (`pdm_pixel`) adds the photodiode stand-in, a 10 um x 10 um `diode_pw2nd_05v5` in its own p+ guard ring.
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| VDD, VSS | supply | 3.3 V supply and ground; VSS is the only net tied to the substrate |
+| IN | analog | Photodiode node, where the testbench injects the photocurrent |
+| VB1 | analog | Gate bias of the CTIA current source, from a periphery branch |
+| VBR | analog | Gate bias of the reference branch, from a periphery branch |
+| VB3 | analog | Gate bias of the comparator load, the two delays and the starved logic stages |
+| FRST | input | Frame reset, active high |
+| SPIKE | output | One pulse per packet, as long as the dump phase, into 10 fF |
+
+| Device | Size (W/L in um) | Role |
+| --- | --- | --- |
+| M1 | 6 units of 2/2 in parallel | CTIA, holds IN at its gate voltage |
+| M2 | 5 units of 2/2 in series, diode-connected | Reference, sets TH = IN + Vth |
+| M3 | 0.42/2 | Comparator, trips when OUT rises about 0.13 V above IN |
+| MP1, MP2 | 0.42/8 | Bias sources of the CTIA (170 nA) and the reference (100 nA) |
+| Cint, Creset | 3.15 x 3.15 MIM, 21.8 fF each | Integration and packet capacitors |
+| SF, SP, SD | 0.42/0.5 | Frame reset, precharge and dump switches |
+| AB | 0.42/4, gate on TH | Anti-blooming clamp: keeps IN above ground far above full scale |
+
+The logic runs one cycle per trip: a dump phase (Tres, about 130 ns) and a precharge phase (Tpre, about 100 ns), each timed by a ramp from a VB3 current source that snaps to VDD through positive feedback. The latch is set by the comparator level, not by an edge, so a comparator that is still tripped at the end of a cycle starts the next cycle at once, with a new SPIKE edge. Every stage that a slow node drives is starved from VB3 or regenerative, to keep crowbar current out of the supply.
+
+## Testbenches
+
+Each bench is a plain ngspice deck that `signoff` runs on the extracted netlist at every corner. The periphery bias branches are diode-connected pfets fed from ideal currents on a supply of their own, so the pixel's VDD carries the pixel only.
+
+| Bench | Stimulus | Figures |
+| --- | --- | --- |
+| `benches/fs.sp` | 10 nA for one 100 us frame after FRST, at the nominal trim code | `fs_count_untrimmed`, `supply_ua` |
+| `benches/overload.sp` | one frame each at 10, 13, 20 and 100 nA | `overload_count_min`, `overload_margin` (the smallest overload count less the full-scale count) |
+
+The trim search, the inl, dark and vth benches and the Monte Carlo statistics beyond the 30 samples that signoff draws are not built yet.
+
+## Layout
+
+`layout/primitives.py` holds the project's own primitives (5 V nfet and pfet with the thick-oxide marker, series stacks, MIM capacitor, photodiode, taps, guard rings and via stacks). `layout/pdm_core.py` reads the device sizes and nets from the xschem netlist and places and routes the core; `layout/pdm_pixel.py` adds the photodiode. No kit layout is copied and no GDS is committed.
+
+## Repository
+
+| Folder | Contents |
+| --- | --- |
+| `xschem/` | Schematics of pdm_core and pdm_pixel, the pdm_core symbol and the xschem set-up |
+| `layout/` | Layout primitives and the two cell scripts |
+| `benches/` | ngspice testbenches |
+| `signoff/` | The sign-off configuration, the locked specification and the pending list |
+| `tests/` | pytest cases; `tests/cases` for the project's own inputs |
+| `doc/` | The design review table |
