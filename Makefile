@@ -2,14 +2,18 @@
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 PYTHON ?= python3
+PDK ?= sky130A
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: point it at the folder that holds $(PDK))
+endif
 CELLS := pdm_core pdm_pixel
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists gds test unit signoff clean
+.PHONY: all netlists gds lef views test unit signoff clean
 
-all: netlists gds
+all: netlists gds lef
 
 netlists: $(NETLISTS)
 gds: $(GDS)
@@ -28,6 +32,19 @@ build/gds/%.gds: layout/*.py $(NETLISTS)
 	@mkdir -p $(@D)
 	@echo "drawing $*"
 	$(PYTHON_EXE) layout/$*.py $@
+
+lef: build/lef/pdm_pixel.lef
+
+build/lef/%.lef: build/gds/%.gds views/lef.tcl
+	@mkdir -p $(@D)
+	@echo "writing the LEF view of $*"
+	@LEF_CELL=$* LEF_FILE=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+		views/lef.tcl > build/lef/$*.magic.txt 2>&1 < /dev/null
+	@grep -q '^END LIBRARY' $@ || (echo "Magic wrote no LEF for $*"; tail build/lef/$*.magic.txt; exit 1)
+
+# Refresh the committed views after a layout change
+views: build/lef/pdm_pixel.lef
+	cp build/lef/pdm_pixel.lef views/pdm_pixel.lef
 
 test: unit signoff
 

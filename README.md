@@ -36,13 +36,14 @@ The core (`pdm_core`) holds the integrator, the reference, the comparator, the t
 | --- | --- | --- |
 | M1 | 6 units of 2/2 in parallel | CTIA, holds IN at its gate voltage |
 | M2 | 5 units of 2/2 in series, diode-connected | Reference, sets TH = IN + Vth |
-| M3 | 0.42/2 | Comparator, trips when OUT rises about 0.13 V above IN |
+| M3 | 0.42/2 | Comparator, trips when OUT rises about 0.15 V above IN |
 | MP1, MP2 | 0.42/8 | Bias sources of the CTIA (170 nA) and the reference (100 nA) |
+| MP3A, MP3B | 0.84/4 each | Comparator load, 100 nA from VB3 |
 | Cint, Creset | 3.15 x 3.15 MIM, 21.8 fF each | Integration and packet capacitors |
 | SF, SP, SD | 0.42/0.5 | Frame reset, precharge and dump switches |
 | AB | 0.42/4, gate on TH | Anti-blooming clamp: keeps IN above ground far above full scale |
 
-The logic runs one cycle per trip: a dump phase (Tres, about 130 ns) and a precharge phase (Tpre, about 100 ns), each timed by a ramp from a VB3 current source that snaps to VDD through positive feedback. The latch is set by the comparator level, not by an edge, so a comparator that is still tripped at the end of a cycle starts the next cycle at once, with a new SPIKE edge. Every stage that a slow node drives is starved from VB3 or regenerative, to keep crowbar current out of the supply.
+The logic runs one cycle per trip: a dump phase (Tres, 150 to 180 ns at tt) and a precharge phase (Tpre, about 110 ns), each timed by a ramp from a VB3 current source that snaps to VDD through positive feedback. The latch is set by the comparator level, not by an edge, so a comparator that is still tripped at the end of a cycle starts the next cycle at once, with a new SPIKE edge. Every stage that a slow node drives is starved from VB3 or regenerative, to keep crowbar current out of the supply.
 
 ## Testbenches
 
