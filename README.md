@@ -12,7 +12,7 @@ This first release is hand sized. The sizing tool itself (device tables, model, 
 | `make test` | Runs the unit tests, then `signoff run signoff/pdm_pixel.toml` on what was just built |
 | `bash .ci/run` | Installs the Python packages, then runs `make test`, as CI does |
 
-A whole `make test` takes about N minutes on 8 cores (see the closing figures below).
+A whole `bash .ci/run` took about 50 minutes on 8 cores, most of it in the testbenches on the RC-extracted pixel (one 100 us frame takes about 5 minutes there, against 35 seconds on the schematic).
 
 ## Tools
 
@@ -59,6 +59,23 @@ The trim search, the inl, dark and vth benches and the Monte Carlo statistics be
 ## Layout
 
 `layout/primitives.py` holds the project's own primitives (5 V nfet and pfet with the thick-oxide marker, series stacks, MIM capacitor, photodiode, taps, guard rings and via stacks). `layout/pdm_core.py` reads the device sizes and nets from the xschem netlist and places and routes the core; `layout/pdm_pixel.py` adds the photodiode. No kit layout is copied and no GDS is committed.
+
+## Status
+
+The layout is clean: both cells pass the kit's DRC decks, LVS and RC extraction, and the core measures 26.47 um x 31.90 um (844 um2). The circuit is not: it meets its rows on the schematic but not after extraction. The table gives the figures of the `bash .ci/run` of 2026-12-22 on a clean clone (extracted netlist) beside the same benches on the xschem netlist (`signoff sim signoff/pdm_pixel.toml fs --schematic` and `... overload --schematic`). The fs bench runs at the nominal trim code. The extracted spread passes its row only because it is measured around a count that the broken timing sets.
+
+| Figure | Corner | Schematic | Extracted | Limit |
+| --- | --- | --- | --- | --- |
+| fs_count_untrimmed | tt | 269 | 166 | 217 to 293 at tt |
+| fs_count_untrimmed | slow | 205 | 146 | stretch |
+| fs_count_untrimmed | fast | 337 | 197 | stretch |
+| supply_ua | tt | 0.98 | 1.54 | 1 |
+| supply_ua | slow | 0.77 | 1.26 | 1 |
+| supply_ua | fast | 1.30 | 1.99 | 1 |
+| fs_count_untrimmed, sigma/mean of 30 samples | tt | 4.2 % | 2.35 % | 3 % |
+| overload_margin | tt, slow, fast | 80, 65, 81 | 50, 42, 54 | at least 0 |
+
+A probe of the fs bench on the netlist that `signoff extract` writes (8 us at tt, the node voltages written out) shows why. The two delay ramps fail first. Each ramp node sits on an nfet gate capacitor whose source and drain are tied to VSS, so over the ramp's 0 V to 0.8 V the capacitor is in depletion and holds only about 1 fF at the start. About 1.3 fF of wiring coupling from PRE then throws R2 up by 0.7 V when the precharge begins, and Tpre falls from 110 ns to 20 to 40 ns. Tres wanders from 300 to 600 ns, and the cycles lose their regular spacing. The count still scales with the photocurrent (166, 216 and 303 counts at 10, 13 and 20 nA at tt), so the error acts as a gain error of about 0.6, not as a limit on the cycle rate. Whether dumps merge on SPIKE or packets grow has not been separated yet. The sense node D1B also carries 23 fF of wiring, much of it coupled to the nodes that it drives. `signoff/pending` carries each of these rows with its figure.
 
 ## Repository
 
