@@ -92,7 +92,9 @@ other covering tests or runs is built yet.
        of 2.4 % or less.
      - The ``fs_sigma`` row with 30 samples in CI, ``make mc`` with 300
        samples, and the predicted sigma against the 300-sample figure.
-     - no: Monte Carlo and the model are not built yet
+     - partly: the 30-sample fs_sigma row runs in CI on the extracted
+       netlist at the nominal code. ``make mc`` and the predicted sigma are not
+       built yet.
    * - DR-6
      - The lowest current gives no period.
      - At 0.1 nA in the slow corner a frame holds one or two pulses, and the
@@ -243,8 +245,8 @@ it was fixed or listed.
        project's own configuration (the smallest overload count may not fall
        below the full-scale count of the same run), at every corner on the
        extracted netlist.
-     - yes: on the schematic the margin is 65 to 81 counts over the three
-       corners
+     - yes: the margin is 50, 42 and 54 counts at tt, slow and fast on the
+       extracted netlist (80, 65 and 81 on the schematic)
    * - SR-2
      - Five INL currents in CI pass pixels that fail the 16-current row.
      - With fewer points the least-squares line follows the end points more
