@@ -6,12 +6,16 @@ PDK ?= sky130A
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: point it at the folder that holds $(PDK))
 endif
+
+# xschemrc and the benches read these from the environment
+export PDK PDK_ROOT
+
 CELLS := pdm_core pdm_pixel
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists gds lef views test unit signoff clean
+.PHONY: all netlists gds lef views test unit signoff release clean
 
 all: netlists gds lef
 
@@ -49,10 +53,14 @@ views: build/lef/pdm_pixel.lef
 test: unit signoff
 
 unit: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q --durations=0 --durations-min=1 tests
 
 signoff: all
 	signoff run signoff/pdm_pixel.toml
+
+# Release bars: nothing may stand on the pending list
+release: all
+	signoff run signoff/pdm_pixel.toml --release
 
 clean:
 	rm -rf build

@@ -34,6 +34,10 @@ xdut vdd vss in vb1 vbr vb3 frst spike pdm_pixel
 
 .control
 set num_threads=1
+option klu
+
+* keep only what the figures read
+save v(spike) v(vdd)
 
 * full scale first, then the overload frames, keeping the smallest count
 set full_scale = -1

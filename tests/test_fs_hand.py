@@ -13,16 +13,17 @@ I_SENS = 10e-9
 def probe_deck():
     """The fs bench with an operating point and the capacitor values printed ahead of the frame."""
     text = bench_text("fs.sp")
+    anchor = "\n* keep only what the figures read\n"
     probe = "\n".join([
         "op",
         "let vth_op = v(xdut.x1.th) - v(in)",
         "print vth_op",
         "let creset_f = @c.xdut.x1.xcres.c1[capacitance]",
         "print creset_f",
-        "tran 5n 101.2u",
     ])
-    assert text.count("\ntran 5n 101.2u\n") == 1, "the fs bench no longer has the transient this test expects"
-    return text.replace("\ntran 5n 101.2u\n", "\n" + probe + "\n")
+    # the operating point comes before the save list, which would hide its nodes
+    assert text.count(anchor) == 1, "the fs bench no longer has the save list this test expects"
+    return text.replace(anchor, "\n" + probe + "\n" + anchor)
 
 
 def hand_count(creset, vth):
