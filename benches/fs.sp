@@ -34,6 +34,10 @@ xdut vdd vss in vb1 vbr vb3 frst spike pdm_pixel
 
 .control
 set num_threads=1
+option klu
+
+* keep only what the figures read
+save v(spike) v(vdd) vdd#branch
 tran 5n 101.2u
 
 * count rising SPIKE edges inside the frame
@@ -51,6 +55,26 @@ print fs_count_untrimmed
 meas tran supply_avg avg i(vdd) from=1.005u to=101.005u
 let supply_ua = -supply_avg * 1e6
 print supply_ua
+
+* short form: the rate over a window of settled periods, scaled to the frame
+* It is printed beside the frame figures so that every run compares the two.
+let window_start = 5.005u
+let window_stop = 21.005u
+let in_window = (time[1,points-1] gt window_start) and (time[1,points-1] le window_stop)
+let window_edges = rising * in_window
+let periods = mean(window_edges) * length(window_edges) - 1
+if periods ge 10
+  let edge_times = time[1,points-1] * window_edges
+  let first_edge = vecmin(edge_times + (1 - window_edges))
+  let last_edge = vecmax(edge_times)
+  let fs_count_window = 100u * periods / (last_edge - first_edge)
+  print fs_count_window
+  meas tran supply_window avg i(vdd) from=5.005u to=21.005u
+  let supply_window_ua = -supply_window * 1e6
+  print supply_window_ua
+else
+  echo "window: fewer than 11 SPIKE edges, so no rate"
+end
 .endc
 
 .end
