@@ -67,3 +67,38 @@ def test_missing_spike_fails(tmp_path):
 def test_missing_supply_fails(tmp_path):
     with pytest.raises(RuntimeError):
         measure(tmp_path, pulses([10e-6]), supply="vpower")
+
+
+def test_window_rate_of_a_steady_train(tmp_path):
+    # 400 ns a pulse is 250 counts in 100 us
+    rises = [1.2e-6 + k * 400e-9 for k in range(248)]
+    figures = measure(tmp_path, pulses(rises))
+    assert figures["fs_count_window"] == pytest.approx(250, abs=0.01)
+    assert figures["fs_count_untrimmed"] == 248
+    assert figures["supply_window_ua"] == pytest.approx(VDD / 1.1e6 * 1e6, rel=1e-3)
+
+
+def test_window_rate_ignores_edges_outside_the_window(tmp_path):
+    # a steady 1 us train inside the window (5.005 us to 21.005 us) and stray edges just outside it
+    rises = [4.99e-6] + [6e-6 + k * 1e-6 for k in range(15)] + [21.02e-6]
+    figures = measure(tmp_path, pulses(rises))
+    assert figures["fs_count_window"] == pytest.approx(100, abs=0.01)
+
+
+def test_window_rate_needs_ten_periods(tmp_path):
+    # eleven edges give ten periods and a rate, ten edges give none
+    eleven = [6e-6 + k * 1e-6 for k in range(11)]
+    assert measure(tmp_path / "eleven", pulses(eleven))["fs_count_window"] == pytest.approx(100, abs=0.01)
+    assert "fs_count_window" not in measure(tmp_path / "ten", pulses(eleven[:10]))
+
+
+def test_window_rate_spans_first_to_last_edge_in_either_order(tmp_path):
+    # a slower then a faster train, and the same two the other way round, each half of the window
+    slow = [5.5e-6 + k * 1e-6 for k in range(8)]
+    fast = [slow[-1] + 0.5e-6 * (k + 1) for k in range(16)]
+    first = measure(tmp_path / "slow_first", pulses(slow + fast))["fs_count_window"]
+    fast_first = [5.5e-6 + k * 0.5e-6 for k in range(16)]
+    slow_after = [fast_first[-1] + 1e-6 * (k + 1) for k in range(8)]
+    second = measure(tmp_path / "fast_first", pulses(fast_first + slow_after))["fs_count_window"]
+    assert first == pytest.approx(100e-6 * 23 / (fast[-1] - slow[0]), rel=1e-3)
+    assert second == pytest.approx(100e-6 * 23 / (slow_after[-1] - fast_first[0]), rel=1e-3)
