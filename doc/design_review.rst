@@ -254,9 +254,12 @@ it was fixed or listed.
        0.62 with 16, so a true INL of 1.2 count reads 0.96. A top current 2
        counts low reads 0.8 count with 5 points and 1.54 with 16.
      - high
-     - Wherever the inl row is judged, CI included, the inl testbench runs
-       all 16 currents at every corner. A five-current run stays a quick
-       development target that reports no inl figure to signoff.
-     - The inl testbench and its row.
-     - no: the inl testbench is not built yet, and its pending row carries
-       the rule
+     - CI cannot afford 16 currents at every corner within its 60 minutes
+       on two cores, so it runs the specification's short form of 5
+       currents. ``make release`` runs all 16 at every corner, and no release
+       is cut on the 5-current figure. ``atris compare`` holds both figures
+       to the model, so a bow that the short form hides shows there.
+     - The inl testbench and its row, ``make release``, and ``atris
+       compare`` on both INL figures.
+     - no: the inl testbench and ``atris compare`` are not built yet, and
+       the inl pending row carries the rule
