@@ -245,7 +245,7 @@ it was fixed or listed.
        project's own configuration (the smallest overload count may not fall
        below the full-scale count of the same run), at every corner on the
        extracted netlist.
-     - yes: the margin is 50, 42 and 54 counts at tt, slow and fast on the
+     - yes: the margin is 48, 42 and 56 counts at tt, slow and fast on the
        extracted netlist (80, 65 and 81 on the schematic)
    * - SR-2
      - Five INL currents in CI pass pixels that fail the 16-current row.
@@ -263,3 +263,39 @@ it was fixed or listed.
        compare`` on both INL figures.
      - no: the inl testbench and ``atris compare`` are not built yet, and
        the inl pending row carries the rule
+
+Repair of the drawn pixel
+=========================
+
+The first drawn pixel missed its count and supply rows after extraction, and
+its CI ran over the hour. The repair plan was reviewed once more against the
+requirements. The rows below are those taken up so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 26 8 22 16 16
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists yet
+   * - DR-17
+     - CI needs several times its budget.
+     - The first-release benches need about 87 extracted frames, 350 to 435
+       core-minutes at 4 to 5 minutes a frame, against the 110 that two
+       cores give in 60 minutes. The first pixel's CI alone spent about 378
+       core-minutes and ended after 67 minutes on eight cores.
+     - high
+     - KLU for every simulation, a capacitance-only extraction, and saved
+       vectors only bring a frame from about 430 s to 28 s of one core. A
+       budget table in core-minutes plans every step and every bench still
+       to come. Rate figures may move to a window of settled periods where
+       that window agrees with the full frame.
+     - The CI budget (a two-core run of ``.ci/run``, and the short-form
+       comparison that the fs bench prints in every run).
+     - yes: the two-core run took 682 s and 20.3 core-minutes, and the
+       first release is estimated at 58 core-minutes at the 5 ns step and
+       118 at 1 ns. The short form does not stand on the present pixel.

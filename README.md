@@ -10,13 +10,16 @@ This first release is hand sized. The sizing tool itself (device tables, model, 
 | --- | --- |
 | `make` | Netlists the schematics with xschem and draws both layouts with KLayout (`build/netlist`, `build/gds`) |
 | `make test` | Runs the unit tests, then `signoff run signoff/pdm_pixel.toml` on what was just built |
-| `bash .ci/run` | Installs the Python packages, then runs `make test`, as CI does |
+| `make release` | Runs `signoff run --release`, where nothing may stand on the pending list |
+| `bash .ci/run` | Installs the Python packages, then runs `make test`, as CI does, and prints the time of each step |
 
-A whole `bash .ci/run` took about 50 minutes on 8 cores, most of it in the testbenches on the RC-extracted pixel (one 100 us frame takes about 5 minutes there, against 35 seconds on the schematic).
+The Makefile exports `PDK` and `PDK_ROOT`, so `make` and `make test` need nothing in the environment but `PATH` and `PDK_ROOT`.
+
+CI must end within 60 minutes on two cores, so every step of it is planned in core-minutes in the CI budget. A whole `bash .ci/run` held to two cores took 11 minutes and 20 core-minutes, most of it in the testbenches on the extracted pixel, where one 100 us frame takes about 24 s of one core.
 
 ## Tools
 
-The project needs these tools on the PATH: xschem, ngspice, Magic, Netgen, KLayout and `signoff`, with the SKY130 kit under `$PDK_ROOT`. The layout scripts run under `$PYTHON_EXE`, which has the `klayout` module. `signoff` is the project's sign-off: it runs the kit's DRC decks, LVS with Netgen, RC extraction with Magic and the testbenches on the extracted netlists at every corner of the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools on the PATH: xschem, ngspice, Magic, Netgen, KLayout and `signoff`, with the SKY130 kit under `$PDK_ROOT`. The layout scripts run under `$PYTHON_EXE`, which has the `klayout` module. `signoff` is the project's sign-off: it runs the kit's DRC decks, LVS with Netgen, parasitic extraction with Magic and the testbenches on the extracted netlists at every corner of the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## The pixel
 
@@ -47,14 +50,16 @@ The logic runs one cycle per trip: a dump phase (Tres, 150 to 180 ns at tt) and 
 
 ## Testbenches
 
-Each bench is a plain ngspice deck that `signoff` runs on the extracted netlist at every corner. The periphery bias branches are diode-connected pfets fed from ideal currents on a supply of their own, so the pixel's VDD carries the pixel only.
+Each bench is a plain ngspice deck that `signoff` runs on the extracted netlist at every corner. The periphery bias branches are diode-connected pfets fed from ideal currents on a supply of their own, so the pixel's VDD carries the pixel only. Every simulation uses the KLU solver, and each bench saves only the vectors that its figures read. The netlist is extracted with its wiring capacitance and without wiring resistance, which the CI budget shows to be immaterial here and three to four times as costly to simulate.
 
 | Bench | Stimulus | Figures |
 | --- | --- | --- |
-| `benches/fs.sp` | 10 nA for one 100 us frame after FRST, at the nominal trim code | `fs_count_untrimmed`, `supply_ua` |
+| `benches/fs.sp` | 10 nA for one 100 us frame after FRST, at the nominal trim code | `fs_count_untrimmed`, `supply_ua`, and the short forms `fs_count_window` and `supply_window_ua` (the same figures over the settled window from 5 us to 21 us, scaled to the frame, which no row reads) |
 | `benches/overload.sp` | one frame each at 10, 13, 20 and 100 nA | `overload_count_min`, `overload_margin` (the smallest overload count less the full-scale count) |
 
-The trim search, the inl, dark and vth benches and the Monte Carlo statistics beyond the 30 samples that signoff draws are not built yet.
+The trim search, the inl, dark and vth benches and the Monte Carlo statistics beyond the 30 samples that signoff draws are not built yet. When the inl bench lands, CI runs the specification's short form of 5 currents at every corner and `make release` all 16.
+
+To see whether a short form may stand in for the full frame, run `python3 benches/short_forms.py build/signoff/pdm_pixel/spec/fs` after `make test`. It prints each run's frame and window figures and whether they agree (a count within 1 count and 2 %, the supply within 2 %). On the present pixel they do not, so every figure stays on full frames.
 
 ## Layout
 
@@ -62,20 +67,20 @@ The trim search, the inl, dark and vth benches and the Monte Carlo statistics be
 
 ## Status
 
-The layout is clean: both cells pass the kit's DRC decks, LVS and RC extraction, and the core measures 26.47 um x 31.90 um (844 um2). The circuit is not: it meets its rows on the schematic but not after extraction. The table gives the figures of the `bash .ci/run` of 2026-12-22 on a clean clone (extracted netlist) beside the same benches on the xschem netlist (`signoff sim signoff/pdm_pixel.toml fs --schematic` and `... overload --schematic`). The fs bench runs at the nominal trim code. The extracted spread passes its row only because it is measured around a count that the broken timing sets.
+The layout is clean: both cells pass the kit's DRC decks, LVS and extraction, and the core measures 26.47 um x 31.90 um (844 um2). The circuit is not: it meets its rows on the schematic but not after extraction. The extracted figures come from the two-core `bash .ci/run` of commit 5175aec on a clean clone. The schematic figures come from `signoff sim signoff/pdm_pixel.toml fs --schematic` and `... overload --schematic` on the same commit. Both used KLU and the 5 ns step. The fs bench runs at the nominal trim code. The extracted spread passes its row only because it is measured around a count that the broken timing sets.
 
 | Figure | Corner | Schematic | Extracted | Limit |
 | --- | --- | --- | --- | --- |
-| fs_count_untrimmed | tt | 269 | 166 | 217 to 293 at tt |
-| fs_count_untrimmed | slow | 205 | 146 | stretch |
-| fs_count_untrimmed | fast | 337 | 197 | stretch |
-| supply_ua | tt | 0.98 | 1.54 | 1 |
-| supply_ua | slow | 0.77 | 1.26 | 1 |
-| supply_ua | fast | 1.30 | 1.99 | 1 |
-| fs_count_untrimmed, sigma/mean of 30 samples | tt | 4.2 % | 2.35 % | 3 % |
-| overload_margin | tt, slow, fast | 80, 65, 81 | 50, 42, 54 | at least 0 |
+| fs_count_untrimmed | tt | 267 | 168 | 217 to 293 at tt |
+| fs_count_untrimmed | slow | 207 | 145 | stretch |
+| fs_count_untrimmed | fast | 339 | 195 | stretch |
+| supply_ua | tt | 1.00 | 1.57 | 1 |
+| supply_ua | slow | 0.80 | 1.25 | 1 |
+| supply_ua | fast | 1.33 | 1.97 | 1 |
+| fs_count_untrimmed, sigma/mean of 30 samples | tt | 3.9 % | 2.1 % | 3 % |
+| overload_margin | tt, slow, fast | 80, 62, 74 | 48, 42, 56 | at least 0 |
 
-A probe of the fs bench on the netlist that `signoff extract` writes (8 us at tt, the node voltages written out) shows why. The two delay ramps fail first. Each ramp node sits on an nfet gate capacitor whose source and drain are tied to VSS, so over the ramp's 0 V to 0.8 V the capacitor is in depletion and holds only about 1 fF at the start. About 1.3 fF of wiring coupling from PRE then throws R2 up by 0.7 V when the precharge begins, and Tpre falls from 110 ns to 20 to 40 ns. Tres wanders from 300 to 600 ns, and the cycles lose their regular spacing. The count still scales with the photocurrent (166, 216 and 303 counts at 10, 13 and 20 nA at tt), so the error acts as a gain error of about 0.6, not as a limit on the cycle rate. Whether dumps merge on SPIKE or packets grow has not been separated yet. The sense node D1B also carries 23 fF of wiring, much of it coupled to the nodes that it drives. `signoff/pending` carries each of these rows with its figure.
+A probe of the fs bench on the netlist that `signoff extract` writes (8 us at tt, the node voltages written out) shows why. The two delay ramps fail first. Each ramp node sits on an nfet gate capacitor whose source and drain are tied to VSS, so over the ramp's 0 V to 0.8 V the capacitor is in depletion and holds only about 1 fF at the start. About 1.3 fF of wiring coupling from PRE then throws R2 up by 0.7 V when the precharge begins, and Tpre falls from 110 ns to 20 to 40 ns. Tres wanders from 300 to 600 ns, and the cycles lose their regular spacing. The count still scales with the photocurrent (168, 216 and 316 counts at 10, 13 and 20 nA at tt in the overload bench), so the error acts as a gain error of about 0.6, not as a limit on the cycle rate. Whether dumps merge on SPIKE or packets grow has not been separated yet. The sense node D1B also carries 23 fF of wiring, much of it coupled to the nodes that it drives. `signoff/pending` carries each of these rows with its figure.
 
 ## Repository
 
@@ -86,4 +91,4 @@ A probe of the fs bench on the netlist that `signoff extract` writes (8 us at tt
 | `benches/` | ngspice testbenches |
 | `signoff/` | The sign-off configuration, the locked specification and the pending list |
 | `tests/` | pytest cases; `tests/cases` for the project's own inputs |
-| `doc/` | The design review table |
+| `doc/` | The design review table and the CI budget |
