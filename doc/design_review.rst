@@ -268,8 +268,8 @@ Repair of the drawn pixel
 =========================
 
 The first drawn pixel missed its count and supply rows after extraction, and
-its CI ran over the hour. The repair plan was reviewed once more against the
-requirements. The rows below are those taken up so far.
+its CI ran over the hour. The design review of the plan adds five findings on
+its repair (DR-14 to DR-18). The rows below are those taken up so far.
 
 .. list-table::
    :header-rows: 1
