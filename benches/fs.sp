@@ -69,7 +69,7 @@ if periods ge 10
   let last_edge = vecmax(edge_times)
   let fs_count_window = 100u * periods / (last_edge - first_edge)
   print fs_count_window
-  meas tran supply_window avg i(vdd) from=5.005u to=21.005u
+  meas tran supply_window avg i(vdd) from=$&window_start to=$&window_stop
   let supply_window_ua = -supply_window * 1e6
   print supply_window_ua
 else
