@@ -7,10 +7,13 @@
 .param vdd=3.3
 .param isens=10n
 .param code=32 code_nominal=32 trim_step={pow(8, 1/63)}
-.param i1_nominal=170n i2_nominal=100n i3=25n
+.param i1_nominal=160n i2_nominal=100n i3=25n
 .param i1={i1_nominal*pow(trim_step, max(0, code_nominal-code))}
 .param i2={i2_nominal*pow(trim_step, max(0, code-code_nominal))}
 .param t_reset=1u t_frame=100u
+
+* solver: gear with a tight reltol, so that halving the 2 ns step moves no figure
+.option klu method=gear reltol=1e-4
 
 * supplies: the periphery has its own, so that vdd carries the pixel only
 vdd vdd 0 {vdd}
@@ -25,6 +28,11 @@ ib2 vbr 0 {i2}
 xb3 vb3 vb3 vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
 ib3 vb3 0 {i3}
 
+* column bias lines, shared by the pixels of a column
+cb1 vb1 vddp 1p
+cb2 vbr vddp 1p
+cb3 vb3 vddp 1p
+
 * frame reset, light and column load
 vfrst frst 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+5n} 0)
 isens in 0 pwl(0 0 {t_reset} 0 {t_reset+1n} {isens})
@@ -34,11 +42,10 @@ xdut vdd vss in vb1 vbr vb3 frst spike pdm_pixel
 
 .control
 set num_threads=1
-option klu
 
 * keep only what the figures read
 save v(spike) v(vdd) vdd#branch
-tran 5n 101.2u
+tran 2n 101.2u
 
 * count rising SPIKE edges inside the frame
 let t_start = 1.005u

@@ -269,7 +269,10 @@ Repair of the drawn pixel
 
 The first drawn pixel missed its count and supply rows after extraction, and
 its CI ran over the hour. The design review of the plan adds five findings on
-its repair (DR-14 to DR-18). The rows below are those taken up so far.
+its repair (DR-14 to DR-18). The circuit repair added one more, RP-1, found
+when its benches were run at half their step. The schematic figures below come
+from ``signoff sim signoff/pdm_pixel.toml BENCH --schematic`` and the extracted
+ones from ``signoff run signoff/pdm_pixel.toml``, both on the repaired circuit.
 
 .. list-table::
    :header-rows: 1
@@ -282,6 +285,52 @@ its repair (DR-14 to DR-18). The rows below are those taken up so far.
      - Fix
      - Covered by
      - Exists yet
+   * - DR-14
+     - The supply closes only at tt and the nominal code.
+     - With 0.30 uA static and 80 fF switched a count, tt at the nominal code
+       draws 0.97 uA, the fast corner's code at 0 C and 3.63 V about
+       1.15 uA, and the lowest trim code, where I1 rises 2.9 times, about
+       1.35 uA at full scale.
+     - high
+     - The supply is budgeted as a table of cases (each corner at its code,
+       both ends of the trim), each at the photocurrent that gives full
+       scale at that code, split into static current, switched charge a
+       count and counts. The switched charge is sized against the worst
+       case, and the trim reach becomes a choice of the optimiser.
+     - The supply budget table (``benches/supply_budget.py``, the supply
+       budget document), and ``supply_low_code_ua`` and
+       ``supply_high_code_ua`` with the trim search.
+     - partly: the table exists on the schematic. The trim search and its
+       two figures are not built yet.
+   * - DR-15
+     - The linear delay capacitors use up the charge allowed a count.
+     - Five times 3 fF of wiring asks for 15 fF a ramp, and two ramps that
+       run to the rail swing 36 fF a count, which with the other nodes and
+       SPIKE gives about 86 fF, 1.02 uA at tt before crowbar current.
+     - high
+     - Each ramp charges a 4.95 fF MIM (C1, C2) and stops within a gate
+       delay of its trip at about 0.75 V: R1 through D1T, and R2 through the
+       cycle reset that its own trip starts. The two ramps together swing
+       about 7.4 fC a count, 2.3 fF at 3.3 V.
+     - The timing testbench at every corner on the extracted netlist, and
+       the supply budget table.
+     - yes, with a miss: on the placer-routed core R1 and R2 carry 4.8 and
+       5.3 fF of wiring, as much as their MIMs, so the drawn Tres and Tpre
+       run 30 % and 140 % long. The floorplanned core must bring each ramp
+       node near 1 fF.
+   * - DR-16
+     - MIM capacitors over the devices break the kit's capm.10.
+     - The kit's capm.10 forbids capm straddling nwell, diff, tap, poly, li1
+       or met1. The deck that signoff runs has no capm.10, so the layout
+       passes CI.
+     - high
+     - Every MIM sits over met2 routing at most and no via2, and the
+       project's own check enforces the rule strictly, with a planted case
+       that moves a capacitor over the logic. Both come with the layout
+       repair.
+     - The project's capm.10 check in CI and its planted case.
+     - no: the pending row ``atris:capm10`` (a 'tool:' row) carries the
+       probe of the present core, 172 straddling capm edges
    * - DR-17
      - CI needs several times its budget.
      - The first-release benches need about 87 extracted frames, 350 to 435
@@ -299,3 +348,36 @@ its repair (DR-14 to DR-18). The rows below are those taken up so far.
      - yes: the two-core run took 682 s and 20.3 core-minutes, and the
        first release is estimated at 58 core-minutes at the 5 ns step and
        118 at 1 ns. The short form does not stand on the present pixel.
+   * - DR-18
+     - The benches drive the pixel faster than the period rule allows.
+     - At the lowest code 10 nA asks for 392 counts at tt (255 ns a pulse),
+       and at the fast corner with the nominal code about 346 counts
+       (289 ns), while Tres, Tpre and the comparator delay were planned at
+       about 320 ns.
+     - medium
+     - The packet (comparator delay, Tres and Tpre) is at most 250 ns at
+       every corner. The trip stage senses the comparator output a pfet
+       threshold below VDD, so the comparator delay is 69, 81 and 59 ns at
+       tt, slow and fast on the schematic.
+     - The timing testbench at every corner, its ``packet`` row and the
+       clean-cycle rows, and the trim-end supply figures.
+     - partly: the schematic's packet is 193, 240 and 148 ns at tt, slow and
+       fast, and the extracted pixel's 383, 481 and 301 ns, so the row is a
+       stretch row until the floorplanned core. The trim-end figures are
+       not built yet.
+   * - RP-1
+     - The fs figures move with the simulator's time step.
+     - On the first pixel the schematic count at tt read 283, 268, 253 and
+       253 at 50, 5, 2 and 1 ns, and CI ran at 5 ns. On the repaired pixel
+       the default trapezoidal rule with ``reltol=1e-3`` lets the period
+       wander by 2 % at 1 ns and 0.5 ns alike, and at 10 times full scale
+       it cuts some dumps to a few ns.
+     - high
+     - Every bench runs gear integration with ``reltol=1e-4`` at a 2 ns
+       maximum step, in a ``.option`` line and in the configuration's
+       ``[spice]`` table, so that ``alterparam`` and ``reset`` keep it.
+     - A pytest case that runs the fs bench on the schematic at 2 ns and at
+       1 ns and holds the count within 1 and the supply within 2 %, and a
+       quarter-step run recorded in the README.
+     - yes: ``tests/test_converge.py`` in CI, and the quarter step once
+       outside CI

@@ -31,13 +31,13 @@ PARALLEL = {"XM1": ["XM1A", "XM1B", "XM1C", "XM1D", "XM1E", "XM1F"]}
 SERIES = {"XM2": ["XM2A", "XM2B", "XM2C", "XM2D", "XM2E"]}
 ROWS = [
     ("n", ["XCINT.bottom", "XM1", "XM3", "XSF", "XCINT.top", "XSD", "XFRN"]),
-    ("p", ["XMP1", "XQSB", "XMP2"]),
-    ("n", ["XCRES.bottom", "XM2", "XAB", "XQC", "XCRES.top", "XQD", "XSP"]),
-    ("p", ["XRC", "XENP", "XQB", "XQSA", "XQA", "XMP3B", "XMP3A", "XFRP"]),
-    ("n", ["XRF", "XRE", "XRD", "XD1E", "XENN", "XD1N", "XD1K", "XD1IN", "XUD", "XUC"]),
-    ("p", ["XRB", "XD1S", "XRS", "XRA", "XD1P", "XUB", "XD1A", "XD1IP", "XD1B"]),
-    ("n", ["XD2E", "XD2K", "XPF", "XD2C", "XPD", "XPE", "XD2N", "XD1C", "XSON", "XDUN"]),
-    ("p", ["XPC", "XD2B", "XD2R", "XD2P", "XD2S", "XPB", "XDUP", "XD2A", "XUA", "XPA", "XSOP", "XD1R"]),
+    ("p", ["XMP1", "XMP2"]),
+    ("n", ["XCRES.bottom", "XM2", "XAB", "XCRES.top", "XQL", "XSP"]),
+    ("p", ["XQA", "XENP", "XQH", "XQA2", "XRC", "XNBS", "XFRP"]),
+    ("n", ["XQR", "XRF", "XRG", "XRE", "XRH", "XRD", "XENN", "XD1N", "XD1G", "XC1.bottom", "XD1F", "XD1IN", "XC1.top", "XD1K", "XSON1", "XSON2"]),
+    ("p", ["XMP3", "XRS", "XRB", "XRA", "XRA2", "XSOA", "XD1T", "XD1R", "XD1IP", "XD1P"]),
+    ("n", ["XNBD", "XC2.bottom", "XPF", "XPE1", "XPE2", "XD2N", "XD2K", "XD2F", "XD2G", "XC2.top"]),
+    ("p", ["XPC", "XPB", "XPA", "XD1S", "XD2P", "XD2R", "XD2S", "XSOB"]),
 ]
 
 # Routing geometry in um: met2 stubs, met1 tracks, met3 trunks

@@ -426,8 +426,8 @@ def guard_ring(cell, box, width=0.29, hv=False):
 def mim_cap(cell, x, y, w, l):
     """Draw a cap_mim_m3_1 of w by l um from (x, y); terminals top (met4, the kit's first pin) and bottom (met3, at the left)."""
     width, length = nm(w), nm(l)
-    if not 2000 <= width <= 10000 or not 2000 <= length <= 10000:
-        raise ValueError(f"a MIM of {w} by {l} um: 2 to 10 um are drawn")
+    if not 1000 <= width <= 10000 or not 1000 <= length <= 10000:
+        raise ValueError(f"a MIM of {w} by {l} um: 1 to 10 um are drawn")
     sketch = _Sketch()
     margin, strip = 140, 600
     sketch.box("capm", 0, 0, width, length)
