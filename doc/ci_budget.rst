@@ -198,6 +198,64 @@ The longest extracted simulation took 126 s (overload at tt), far from
 signoff's 30-minute limit, and under the 10 minutes that every extracted run
 in CI must stay within.
 
+Repaired pixel
+--------------
+
+The circuit repair moved every simulation to gear integration with
+``reltol=1e-4`` at a 2 ns step, added the timing bench and the step
+convergence test, and replaced the logic. The run was ``taskset -c 0,1 bash
+.ci/run`` on a clean clone of commit 36aa226, under ``env -i`` with PATH,
+PDK_ROOT, CI and an empty HOME. It ended SIGNOFF OPEN (exit 0) after 1092 s
+of wall time and used 32.1 core-minutes. Simulation times are taken as in the
+measured run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall (s)
+     - Core-minutes
+   * - Install, netlists, layouts and LEF
+     - 3
+     - 0.04
+   * - pytest, of which the step convergence test (the fs bench on the
+       schematic at 2 ns and 1 ns, side by side) and the hand-calculation
+       frame take most
+     - 125
+     - 2.9
+   * - signoff: lock, DRC, LVS, extraction, LEF, rebuilt views and fault
+     - 9
+     - 0.3
+   * - signoff: fs at tt, slow and fast (37 to 41 s each)
+     - 112 (sum)
+     - 1.9
+   * - signoff: fs at 30 mismatch samples (34 s on average, 40 s at most)
+     - 1029 (sum)
+     - 17.2
+   * - signoff: overload at tt, slow and fast (4 frames each, 227 s at most)
+     - 555 (sum)
+     - 9.3
+   * - signoff: timing at tt, slow and fast (19 s at most)
+     - 53 (sum)
+     - 0.9
+   * - Whole run
+     - 1092
+     - 32.1
+
+An extracted frame now costs about 0.6 core-minutes against 0.4 at the old
+5 ns step with the trapezoidal rule. The longest extracted simulation took
+227 s (overload at tt). The first release, estimated as in the table below
+with frames at 0.6 core-minutes, the timing bench at its measured 0.9
+core-minutes and the convergence test at its measured cost, comes to about
+83 core-minutes, under the 110 that two cores give in 60 minutes.
+
+On this run the short form stands for the supply at 3 corners of 3 but not
+for the count: the window count exceeded the frame count by 3.9 to 4.3
+counts at the three corners, and agreed at 3 of 33 runs in all. On the
+schematic it agreed within 1 count at tt and fast and missed by 1.3 counts at
+slow. The extracted gap is an offset of the same sign at every corner, and its
+cause is not separated yet, so every figure stays on full frames.
+
 First release
 -------------
 
@@ -282,15 +340,10 @@ a frame.
      - 118
      - the same times 2.13
 
-At the 5 ns step of today's benches, and at 2 ns, the first release fits
-within 110 core-minutes with room to spare. The step is not settled yet: the
-circuit repair chooses it, with the integration method, so that halving it
-moves a count by at most 1 and an analogue figure by at most 2 %. If that
-needs 1 ns with full frames, the estimate is 8 core-minutes over. The short
-forms below would then bring it back, provided they stand on the repaired
-pixel: the trim search, the trim ends, inl, dark and the two faults on windows
-save about 27 core-minutes at 1 ns, and the Monte Carlo samples on windows
-about 19 more.
+This table was made before the circuit repair, at 0.4 core-minutes a
+frame. The repair settled the step at 2 ns with gear and ``reltol=1e-4``, and
+the section above re-estimates the first release at about 83 core-minutes
+from its measured run.
 
 Short forms
 -----------

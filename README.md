@@ -15,7 +15,7 @@ This first release is hand sized. The sizing tool itself (device tables, model, 
 
 The Makefile exports `PDK` and `PDK_ROOT`, so `make` and `make test` need nothing in the environment but `PATH` and `PDK_ROOT`.
 
-CI must end within 60 minutes on two cores, so every step of it is planned in core-minutes in the CI budget. A whole `bash .ci/run` held to two cores took 11 minutes and 20 core-minutes, most of it in the testbenches on the extracted pixel, where one 100 us frame takes about 24 s of one core.
+CI must end within 60 minutes on two cores, so every step of it is planned in core-minutes in the CI budget. A whole `bash .ci/run` held to two cores took 18 minutes and 32 core-minutes, most of it in the testbenches on the extracted pixel, where one 100 us frame takes about 40 s of one core at the converged step.
 
 ## Tools
 
@@ -110,20 +110,26 @@ These test cases fail and stay in as expected failures (pytest `xfail` with `str
 
 ## Status
 
-The layout is clean: both cells pass the kit's DRC decks, LVS and extraction, and the core measures 26.47 um x 31.90 um (844 um2). The circuit is not: it meets its rows on the schematic but not after extraction. The extracted figures come from the two-core `bash .ci/run` of commit 5175aec on a clean clone. The schematic figures come from `signoff sim signoff/pdm_pixel.toml fs --schematic` and `... overload --schematic` on the same commit. Both used KLU and the 5 ns step. The fs bench runs at the nominal trim code. The extracted spread passes its row only because it is measured around a count that the broken timing sets.
+The layout is clean: both cells pass the kit's DRC decks, LVS and extraction, and the core measures 25.35 um x 34.43 um (872.8 um2). The circuit meets its timing on the schematic at every corner, with clean cycles from dark to 10 times full scale, but after extraction the placer-routed core loads its nodes so heavily that the count, the supply and the timing miss. The extracted figures come from the two-core `bash .ci/run` of commit 36aa226 on a clean clone. The schematic figures come from `signoff sim signoff/pdm_pixel.toml BENCH --schematic` on the same commit (fs with `--samples 30` for the spread). Both used gear, `reltol=1e-4` and the 2 ns step. The fs bench runs at the nominal trim code.
 
 | Figure | Corner | Schematic | Extracted | Limit |
 | --- | --- | --- | --- | --- |
-| fs_count_untrimmed | tt | 267 | 168 | 217 to 293 at tt |
-| fs_count_untrimmed | slow | 207 | 145 | stretch |
-| fs_count_untrimmed | fast | 339 | 195 | stretch |
-| supply_ua | tt | 1.00 | 1.57 | 1 |
-| supply_ua | slow | 0.80 | 1.25 | 1 |
-| supply_ua | fast | 1.33 | 1.97 | 1 |
-| fs_count_untrimmed, sigma/mean of 30 samples | tt | 3.9 % | 2.1 % | 3 % |
-| overload_margin | tt, slow, fast | 80, 62, 74 | 48, 42, 56 | at least 0 |
+| fs_count_untrimmed | tt | 247 | 157 | 217 to 293 at tt |
+| fs_count_untrimmed | slow | 193 | 128 | stretch |
+| fs_count_untrimmed | fast | 311 | 193 | stretch |
+| Tres (`tres_ns`) | tt, slow, fast | 85.8, 110.1, 61.7 ns | 111.7, 147.8, 86.9 ns | |
+| Tpre (`tpre_ns`) | tt, slow, fast | 37.2, 48.7, 26.1 ns | 90.0, 106.9, 72.9 ns | |
+| comparator delay | tt, slow, fast | 68.7, 80.6, 58.6 ns | 124.7, 145.7, 103.1 ns | |
+| packet | tt, slow, fast | 192.7, 240.0, 148.3 ns | 383.1, 481.1, 300.9 ns | 250 ns (stretch) |
+| shortest dump | tt, slow, fast | 84.1, 108.9, 60.8 ns | 56.7, 101.7, 22.4 ns | 50 ns (stretch) |
+| lowest SPIKE peak, runts | all | 100 %, 0 | 100 %, 0 | at least 90 %, 0 |
+| supply_ua | tt | 0.810 | 1.336 | 1 |
+| supply_ua | slow | 0.667 | 1.052 | 1 |
+| supply_ua | fast | 1.017 | 1.750 | 1 |
+| fs_count_untrimmed, sigma/mean of 30 samples | tt | 5.1 % | 5.2 % | 3 % |
+| overload_margin | tt, slow, fast | 72, 57, 91 | 44, 35, 54 | at least 0 |
 
-A probe of the fs bench on the netlist that `signoff extract` writes (8 us at tt, the node voltages written out) shows why. The two delay ramps fail first. Each ramp node sits on an nfet gate capacitor whose source and drain are tied to VSS, so over the ramp's 0 V to 0.8 V the capacitor is in depletion and holds only about 1 fF at the start. About 1.3 fF of wiring coupling from PRE then throws R2 up by 0.7 V when the precharge begins, and Tpre falls from 110 ns to 20 to 40 ns. Tres wanders from 300 to 600 ns, and the cycles lose their regular spacing. The count still scales with the photocurrent (168, 216 and 316 counts at 10, 13 and 20 nA at tt in the overload bench), so the error acts as a gain error of about 0.6, not as a limit on the cycle rate. Whether dumps merge on SPIKE or packets grow has not been separated yet. The sense node D1B also carries 23 fF of wiring, much of it coupled to the nodes that it drives. `signoff/pending` carries each of these rows with its figure.
+The static current on the schematic is 0.299 uA at tt, and the switched charge is 62 fF a count against a target of 50 fF; the supply budget document splits both by case and by node. On the extracted pixel Tres runs 30 % long and Tpre 140 % long, outside the 25 % that the repair allows. The nets that load them are the ramp nodes R1 and R2 (4.8 and 5.3 fF of wiring beside their 4.95 fF MIMs), the ramp sources' drain nodes d1s and d2s (4.7 and 2.5 fF), which kick the ramps at their start, and the sense nodes D1B and D2B (13.5 and 7.3 fF). The comparator delay grows with CMP (9.0 fF) and Q (12.5 fF). The free plate X of Creset carries 8.1 fF beside Creset's 28.9 fF, so the extracted packet is larger and the count lower. At tt on the extracted netlist, halving the step to 1 ns left the fs count (157), the overload counts and the timing figures unchanged within 0.2 %, and moved the supply by 0.08 %. `signoff/pending` carries each missed row with its figure.
 
 ## Repository
 
@@ -134,4 +140,4 @@ A probe of the fs bench on the netlist that `signoff extract` writes (8 us at tt
 | `benches/` | ngspice testbenches |
 | `signoff/` | The sign-off configuration, the locked specification and the pending list |
 | `tests/` | pytest cases; `tests/cases` for the project's own inputs |
-| `doc/` | The design review table and the CI budget |
+| `doc/` | The design review table, the CI budget and the supply budget |
