@@ -190,17 +190,11 @@ def test_three_cycles_fail(tmp_path):
     fails(tmp_path, "need 5")
 
 
-def test_four_trips_fail(tmp_path):
+@pytest.mark.parametrize("missing, message", [("delay", "only 4 settled SPIKE pulses after a trip"),
+                                              ("precharge", "only 4 complete cycles")])
+def test_four_good_cycles_fail(tmp_path, missing, message):
     cycles = train(8)
     for cycle in cycles[4:]:
-        cycle["delay"] = None
+        cycle[missing] = None
     bench(tmp_path, fs=cycles)
-    fails(tmp_path, "only 4 settled SPIKE pulses after a trip")
-
-
-def test_four_precharges_fail(tmp_path):
-    cycles = train(8)
-    for cycle in cycles[4:]:
-        cycle["precharge"] = None
-    bench(tmp_path, fs=cycles)
-    fails(tmp_path, "only 4 complete cycles")
+    fails(tmp_path, message)
