@@ -70,7 +70,7 @@ Every simulation uses the KLU solver, gear integration and `reltol=1e-4` at a 2 
 | `benches/overload.sp` | one frame each at 10, 13, 20 and 100 nA | `overload_count_min`, `overload_margin` (the smallest overload count less the full-scale count) |
 | `benches/timing.sp` | a DC sweep of current into IN with FRST high, then 15 us at 10 nA, 8 us at 100 nA and 6 us dark; `benches/timing_post.py` reads the waveforms | `vtrip_v` (the OUT level at which the trip flag crosses mid-rail in the sweep), `tres_ns`, `tpre_ns`, `comparator_delay_ns` (from OUT crossing `vtrip_v` to the SPIKE edge), `packet_ns` (the longest cycle of comparator delay, dump and precharge at 10 nA), and over all three runs `spike_peak_min_ratio`, `spike_shortest_ns` and `runt_count` |
 
-The project adds these rows to the specification's. Only the first two gate a release at present. The lock accepts no pending row for a row of the project's own, so the two timing rows that the extracted pixel still misses print as stretch rows until the floorplanned core.
+The project adds these rows to the specification's. The first three gate every run. The lock accepts no pending row for a row of the project's own, so the two timing rows that the extracted pixel still misses print as stretch rows until the floorplanned core.
 
 | Row | Figure | Limit |
 | --- | --- | --- |
