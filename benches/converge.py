@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 # Time-step agreement of a bench's figures
 
-import re
 import sys
+from pathlib import Path
 
-COUNT_STEP = 1.0
-ANALOGUE_SHARE = 0.02
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from short_forms import COUNT_LIMIT as COUNT_STEP, SHARE_LIMIT as ANALOGUE_SHARE, ShortFormError  # noqa: E402
+from short_forms import figures as all_figures  # noqa: E402
 
 
 class StepError(Exception):
@@ -15,20 +15,14 @@ class StepError(Exception):
 
 def figures(log, names):
     """The named figures of an ngspice log, refusing missing, garbled or non-finite values."""
-    found = {}
-    for name, value in FIGURE.findall(log):
-        if name in names:
-            try:
-                number = float(value)
-            except ValueError:
-                raise StepError(f"{name} reads '{value}', not a number") from None
-            if number != number or number in (float("inf"), float("-inf")):
-                raise StepError(f"{name} reads {value}")
-            found[name] = number
+    try:
+        found = all_figures(log)
+    except ShortFormError as error:
+        raise StepError(str(error)) from None
     missing = [name for name in names if name not in found]
     if missing:
         raise StepError(f"the log prints no {', '.join(missing)}")
-    return found
+    return {name: found[name] for name in names}
 
 
 def disagreements(coarse, fine, counts, analogue):
