@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists gds lef views test unit signoff release clean
+.PHONY: all netlists gds lef views test unit signoff netcap release clean
 
 all: netlists gds lef
 
@@ -50,13 +50,22 @@ build/lef/%.lef: build/gds/%.gds views/lef.tcl
 views: build/lef/pdm_pixel.lef
 	cp build/lef/pdm_pixel.lef views/pdm_pixel.lef
 
-test: unit signoff
+test: unit signoff netcap
 
 unit: all
 	$(PYTHON) -m pytest -q --durations=0 --durations-min=1 tests
 
 signoff: all
 	signoff run signoff/pdm_pixel.toml
+
+# Per-net capacitance of the core that the sign-off run extracted, and the hand check of VB3,
+# which runs over open field, against its drawn area and the kit's area and fringe capacitance
+EXTRACTED_CORE := build/signoff/pdm_pixel/netlists/pdm_core.spice
+
+netcap:
+	@mkdir -p build/netcap
+	$(PYTHON_EXE) layout/netcap.py $(EXTRACTED_CORE) build/netlist/pdm_core.spice --out build/netcap/pdm_core.rst
+	$(PYTHON_EXE) layout/netcap.py $(EXTRACTED_CORE) build/netlist/pdm_core.spice --hand VB3 --gds build/gds/pdm_core.gds
 
 # Release bars: nothing may stand on the pending list
 release: all

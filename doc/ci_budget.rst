@@ -420,3 +420,12 @@ to 1.8 us, so 16 us do not hold enough of them for a steady mean. Run the
 comparison again on the repaired pixel (``python3 benches/short_forms.py
 build/signoff/pdm_pixel/spec/fs`` after ``make test``) before any bench moves
 to a window.
+
+Layout checks
+-------------
+
+The capm.10 check and the net capacitance table add little. Their pytest
+cases (23 for capm.10, two of them the known miss on the drawn cells, and 34
+for the table) took 5.4 s together, and ``make netcap`` after the sign-off
+run took 0.5 s, both measured on this machine outside CI. Together they
+cost under 0.2 core-minutes.

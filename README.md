@@ -9,7 +9,8 @@ This first release is hand sized. The sizing tool itself (device tables, model, 
 | Command | What it does |
 | --- | --- |
 | `make` | Netlists the schematics with xschem and draws both layouts with KLayout (`build/netlist`, `build/gds`) |
-| `make test` | Runs the unit tests, then `signoff run signoff/pdm_pixel.toml` on what was just built |
+| `make test` | Runs the unit tests, then `signoff run signoff/pdm_pixel.toml` on what was just built, then `make netcap` on the core that it extracted |
+| `make netcap` | Prints the wiring and device capacitance of every net of the extracted core (`build/netcap/pdm_core.rst`) and checks VB3's wiring against a hand sum from its drawn shapes |
 | `make release` | Runs `signoff run --release`, where nothing may stand on the pending list |
 | `bash .ci/run` | Installs the Python packages, then runs `make test`, as CI does, and prints the time of each step |
 
@@ -100,12 +101,22 @@ To see whether a short form may stand in for the full frame, run `python3 benche
 
 This layout is brought along only far enough for DRC and LVS. Its router puts 5 to 18 fF of wiring on the ramp, sense and logic nodes and its MIMs sit over devices, so the floorplanned core replaces it next.
 
+Two layout checks of the project's own come with the layout:
+
+| Script | What it checks |
+| --- | --- |
+| `layout/capm10.py GDS ...` | The kit's rule capm.10, read strictly: no edge of nwell, diff, tap, poly, li1 or met1 under or across a capm, and no via2 under one. The sign-off DRC deck does not hold this rule. It prints `CAPM10 PASS` or `CAPM10 FAIL`, and exits 2 on a file that it cannot read |
+| `layout/netcap.py EXTRACTED SCHEMATIC` | The wiring capacitance of each net of the extracted core beside the device load that the schematic puts on it, largest first, with `--hand NET --gds GDS` to compare one net with the sum of its drawn area and perimeter times the kit's area and fringe capacitance (within a factor of 1.35) |
+
+The capm.10 check finds 172 straddling edges on the placer-routed core (nwell 1, diff 11, tap 13, poly 20, li1 53, met1 74), so its test on the drawn cells is a known miss. The per-net table of the present core, and how to read it, is in the net capacitance document (`doc/netcap.rst`).
+
 ## Known misses
 
 These test cases fail and stay in as expected failures (pytest `xfail` with `strict=True`), so that CI reports them without failing.
 
 | Case | Why it fails |
 | --- | --- |
+| `tests/test_capm10.py::test_drawn_cell_is_clear` (pdm_core and pdm_pixel) | The placer-routed core places its four MIMs over devices, and the capm.10 check finds 172 straddling edges in each cell. Only the check's verdict may fail: a missing GDS or a check that cannot run is an error. |
 | `tests/test_fs_hand.py::test_fs_count_matches_the_ideal_packet` | The count at tt (247) is 29 % above the ideal packet Creset * Vth (191 counts), because the 86 ns dump leaves about a quarter of the packet unsettled. `test_fs_count_matches_the_packet_of_one_dump` holds the count to the packet that one dump delivers (271 counts, within 10 %). |
 
 ## Status
@@ -128,16 +139,18 @@ The layout is clean: both cells pass the kit's DRC decks, LVS and extraction, an
 | supply_ua | fast | 1.017 | 1.750 | 1 |
 | fs_count_untrimmed, sigma/mean of 30 samples | tt | 5.1 % | 5.2 % | 3 % |
 | overload_margin | tt, slow, fast | 72, 57, 91 | 44, 35, 54 | at least 0 |
+| pdm_core area | | | 872.8 um2 | 900 um2 |
+| wiring capacitance of the signal nets | | | 258.1 fF | |
 
-The static current on the schematic is 0.299 uA at tt, and the switched charge is 62 fF a count against a target of 50 fF; the supply budget document splits both by case and by node. On the extracted pixel Tres runs 30 % long and Tpre 140 % long, outside the 25 % that the repair allows. The nets that load them are the ramp nodes R1 and R2 (4.8 and 5.3 fF of wiring beside their 4.95 fF MIMs), the ramp sources' drain nodes d1s and d2s (4.7 and 2.5 fF), which kick the ramps at their start, and the sense nodes D1B and D2B (13.5 and 7.3 fF). The comparator delay grows with CMP (9.0 fF) and Q (12.5 fF). The free plate X of Creset carries 8.1 fF beside Creset's 28.9 fF, so the extracted packet is larger and the count lower. At tt on the extracted netlist, halving the step to 1 ns left the fs count (157), the overload counts and the timing figures unchanged within 0.2 %, and moved the supply by 0.08 %. `signoff/pending` carries each missed row with its figure.
+The static current on the schematic is 0.299 uA at tt, and the switched charge is 62 fF a count against a target of 50 fF; the supply budget document splits both by case and by node. On the extracted pixel Tres runs 30 % long and Tpre 140 % long, outside the 25 % that the repair allows. The nets that load them are the ramp nodes R1 and R2 (4.8 and 5.3 fF of wiring beside their 4.95 fF MIMs), the ramp sources' drain nodes d1s and d2s (4.7 and 2.5 fF), which kick the ramps at their start, and the sense nodes D1B and D2B (13.5 and 7.3 fF). The comparator delay grows with CMP (9.0 fF) and Q (12.5 fF). The free plate X of Creset carries 8.1 fF beside Creset's 28.9 fF, so the extracted packet is larger and the count lower. The wiring figure is the sum over the signal nets of `make netcap` on the same extraction, supplies excluded, with each coupling capacitor counted at both its nets. At tt on the extracted netlist, halving the step to 1 ns left the fs count (157), the overload counts and the timing figures unchanged within 0.2 %, and moved the supply by 0.08 %. `signoff/pending` carries each missed row with its figure.
 
 ## Repository
 
 | Folder | Contents |
 | --- | --- |
 | `xschem/` | Schematics of pdm_core and pdm_pixel, the pdm_core symbol and the xschem set-up |
-| `layout/` | Layout primitives and the two cell scripts |
+| `layout/` | Layout primitives, the two cell scripts and the capm.10 and net capacitance checks |
 | `benches/` | ngspice testbenches |
 | `signoff/` | The sign-off configuration, the locked specification and the pending list |
 | `tests/` | pytest cases; `tests/cases` for the project's own inputs |
-| `doc/` | The design review table, the CI budget and the supply budget |
+| `doc/` | The design review table, the CI budget, the supply budget and the net capacitance table |
