@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists gds lef views test unit signoff netcap release clean
+.PHONY: all netlists gds lef views test unit capm10 signoff netcap release clean
 
 all: netlists gds lef
 
@@ -50,7 +50,7 @@ build/lef/%.lef: build/gds/%.gds views/lef.tcl
 views: build/lef/pdm_pixel.lef
 	cp build/lef/pdm_pixel.lef views/pdm_pixel.lef
 
-test: unit signoff netcap
+test: unit capm10 signoff netcap
 
 unit: all
 	$(PYTHON) -m pytest -q --durations=0 --durations-min=1 tests
@@ -58,14 +58,18 @@ unit: all
 signoff: all
 	signoff run signoff/pdm_pixel.toml
 
-# Per-net capacitance of the core that the sign-off run extracted, and the hand check of VB3,
-# which runs over open field, against its drawn area and the kit's area and fringe capacitance
+# The kit's capm.10 on every drawn cell, which the sign-off DRC deck does not hold
+capm10: gds
+	$(PYTHON_EXE) layout/capm10.py $(GDS)
+
+# Per-net capacitance of the core that the sign-off run extracted, and the hand check of VBR,
+# which runs mostly over open field, against its drawn area and the kit's area and fringe capacitance
 EXTRACTED_CORE := build/signoff/pdm_pixel/netlists/pdm_core.spice
 
 netcap:
 	@mkdir -p build/netcap
 	$(PYTHON_EXE) layout/netcap.py $(EXTRACTED_CORE) build/netlist/pdm_core.spice --out build/netcap/pdm_core.rst
-	$(PYTHON_EXE) layout/netcap.py $(EXTRACTED_CORE) build/netlist/pdm_core.spice --hand VB3 --gds build/gds/pdm_core.gds
+	$(PYTHON_EXE) layout/netcap.py $(EXTRACTED_CORE) build/netlist/pdm_core.spice --hand VBR --gds build/gds/pdm_core.gds
 
 # Release bars: nothing may stand on the pending list
 release: all

@@ -270,9 +270,10 @@ Repair of the drawn pixel
 The first drawn pixel missed its count and supply rows after extraction, and
 its CI ran over the hour. The design review of the plan adds five findings on
 its repair (DR-14 to DR-18). The circuit repair added one more, RP-1, found
-when its benches were run at half their step. The schematic figures below come
-from ``signoff sim signoff/pdm_pixel.toml BENCH --schematic`` and the extracted
-ones from ``signoff run signoff/pdm_pixel.toml``, both on the repaired circuit.
+when its benches were run at half their step, and the layout repair RP-2. The
+schematic figures below come from ``signoff sim signoff/pdm_pixel.toml BENCH
+--schematic`` and the extracted ones from ``signoff run signoff/pdm_pixel.toml``,
+on the circuit of each entry's last column.
 
 .. list-table::
    :header-rows: 1
@@ -329,8 +330,10 @@ ones from ``signoff run signoff/pdm_pixel.toml``, both on the repaired circuit.
        that moves a capacitor over the logic. Both come with the layout
        repair.
      - The project's capm.10 check in CI and its planted case.
-     - no: the pending row ``atris:capm10`` (a 'tool:' row) carries the
-       probe of the present core, 172 straddling capm edges
+     - yes: ``make capm10`` passes on both cells of the floorplanned core in
+       every ``make test``, and the planted fault ``cap_over_logic`` makes it
+       fail; the 'tool:' row ``atris:capm10`` stays, because the sign-off
+       deck still holds no capm.10
    * - DR-17
      - CI needs several times its budget.
      - The first-release benches need about 87 extracted frames, 350 to 435
@@ -361,10 +364,10 @@ ones from ``signoff run signoff/pdm_pixel.toml``, both on the repaired circuit.
        tt, slow and fast on the schematic.
      - The timing testbench at every corner, its ``packet`` row and the
        clean-cycle rows, and the trim-end supply figures.
-     - partly: the schematic's packet is 193, 240 and 148 ns at tt, slow and
-       fast, and the extracted pixel's 383, 481 and 301 ns, so the row is a
-       stretch row until the floorplanned core. The trim-end figures are
-       not built yet.
+     - partly: on the floorplanned core with the ramp sources doubled, the
+       schematic's packet is 123, 152 and 97 ns at tt, slow and fast, and the
+       extracted pixel's 278, 338 and 232 ns, so the row stays a stretch
+       row. The trim-end figures are not built yet.
    * - RP-1
      - The fs figures move with the simulator's time step.
      - On the first pixel the schematic count at tt read 283, 268, 253 and
@@ -381,3 +384,21 @@ ones from ``signoff run signoff/pdm_pixel.toml``, both on the repaired circuit.
        quarter-step run recorded in the README.
      - yes: ``tests/test_converge.py`` in CI, and the quarter step once
        outside CI
+   * - RP-2
+     - The drawn core loads its switched nodes two to six times over.
+     - The placer-routed core put 5 to 18 fF of wiring on the logic and ramp
+       nodes and 8.1 fF on the free plate X of Creset, and its MIMs sat over
+       devices. The extracted pixel counted 157 at tt and drew 1.34 to
+       1.75 uA.
+     - high
+     - A floorplanned template in four strips, with series chains on one
+       diffusion, straps across back-to-back rows, met3 lines that land
+       through their own row, a met4 tree for VB3 and MIM columns clear of
+       every device layer. The ramp sources and Cint and Creset are sized
+       for the extracted loads.
+     - The per-net capacitance table in every ``make test`` with its hand
+       check of VBR, the capm.10 check, and the fs, overload and timing
+       benches on the extracted netlist.
+     - partly: the signal nets carry 188 fF against 258 fF, the extracted
+       count at tt is 238 and overload passes, but the pixel still
+       switches about 165 fF a count and draws 1.25 to 2.05 uA

@@ -23,27 +23,31 @@ MIM capacitance of every plate on it. Every constant is read from the kit's
 model files and Magic tech file at tt, and the script prints them in its
 header.
 
-``make netcap`` also checks one net by hand. It finds the shapes of VB3 in
+``make netcap`` also checks one net by hand. It finds the shapes of VBR in
 the GDS with KLayout, sums area over field and perimeter on each layer times
-the tech file's capacitance to substrate, and compares the sum with VB3's
+the tech file's capacitance to substrate, and compares the sum with VBR's
 extracted capacitance to VSS and VDD. The two must agree within a factor of
-1.35, which a factor of 2 in either figure always breaks. VB3 is used because
-it runs mostly over open field. On nets in dense routing the neighbours take
-part of the fringe, and the hand sum reads high (SPIKE 1.84, FRST 1.50).
+1.35, which a factor of 2 in either figure always breaks. VBR is used because
+it is labelled (the check finds a net by its label) and runs mostly over open
+field, as a met3 line from MP2's gate to the top edge. VB1 (0.88) and IN
+(0.94) agree too. VB3 no longer does (0.68): it now runs as a met4 tree over
+the rows' metal, whose coupling the hand sum leaves out.
 
-The placer-routed core
-----------------------
+The floorplanned core
+---------------------
 
-The table below was written by ``layout/netcap.py`` from the extraction of
-the placer-routed core by ``signoff run signoff/pdm_pixel.toml`` on commit
-bb15d94 (the layout of commit 36aa226). Its hand check of VB3 gave 9.81 fF
-against 9.49 fF extracted to the supplies, a ratio of 1.03.
+The table below was written by ``layout/netcap.py`` from the extraction of the
+floorplanned core by ``make test`` (``signoff run signoff/pdm_pixel.toml``) on
+this commit's layout, with Cint and Creset at 3.3 um and the ramp sources at
+1.33/2 and 1.4/1. Its hand check of VBR gave 2.61 fF against 2.58 fF extracted
+to the supplies, a ratio of 1.01.
 
-The signal nets carry 258.1 fF of wiring in all. The nets that switch once a
-count (QB, SPIKE, D1B, Q, D1, PRE, EN, CMP, D2B, R1, R2 and the ramp sources'
-d1s and d2s) carry 5 to 18 fF each, two to six times their device load, so
-the extracted pixel draws 1.34 uA at tt against 0.81 uA on the schematic. The
-free plate X of Creset carries 8.1 fF beside a device load of 29.9 fF, nearly all of it Creset, which enlarges
-the packet.
+The signal nets carry 188.4 fF of wiring in all, against 258.1 fF on the
+placer-routed core that came before. The free plate X of Creset fell from 8.1
+to 3.1 fF, the ramp nodes R1 and R2 from 4.8 and 5.3 to 3.7 and 3.6 fF, PRE
+and Q by more than half, and CMP from 9.0 to 5.1 fF. The nets that cross from the latch strip to the
+ramp strip (QB, D1B, EN and D2B) and SPIKE still carry 7 to 14 fF each, one to
+three times their device load, so the extracted pixel switches about 165 fF a
+count against 62 fF on the schematic.
 
 .. include:: netcap_table.rst

@@ -1,6 +1,5 @@
 # ATRIS pixel core layout
 
-import bisect
 import re
 import sys
 from collections import defaultdict
@@ -20,69 +19,61 @@ RAILS = {"n": "VSS", "p": "VDD"}
 MODELS = {"sky130_fd_pr__nfet_g5v0d10v5": "n", "sky130_fd_pr__pfet_g5v0d10v5": "p",
           "sky130_fd_pr__cap_mim_m3_1": "mim"}
 
-# The pixel puts the photodiode below the core, so IN always leaves at the bottom
-BOTTOM_PORTS = {"IN"}
-
-# Placement plan, rows from the bottom. An n row faces up and the p row above it is mirrored to face down,
-# so each pair shares one channel for gates and drains; sources meet in the channel between pairs.
-# "+w" leaves w um free. "CAP.bottom" and "CAP.top" are a MIM's plate contacts in one n row; the cap
-# sits over the rows just right of its bottom contact, and its top contact must clear it by 1.34 um.
-PARALLEL = {"XM1": ["XM1A", "XM1B", "XM1C", "XM1D", "XM1E", "XM1F"]}
-SERIES = {"XM2": ["XM2A", "XM2B", "XM2C", "XM2D", "XM2E"]}
-ROWS = [
-    ("n", ["XCINT.bottom", "XM1", "XM3", "XSF", "XCINT.top", "XSD", "XFRN"]),
-    ("p", ["XMP1", "XMP2"]),
-    ("n", ["XCRES.bottom", "XM2", "XAB", "XCRES.top", "XQL", "XSP"]),
-    ("p", ["XQA", "XENP", "XQH", "XQA2", "XRC", "XNBS", "XFRP"]),
-    ("n", ["XQR", "XRF", "XRG", "XRE", "XRH", "XRD", "XENN", "XD1N", "XD1G", "XC1.bottom", "XD1F", "XD1IN", "XC1.top", "XD1K", "XSON1", "XSON2"]),
-    ("p", ["XMP3", "XRS", "XRB", "XRA", "XRA2", "XSOA", "XD1T", "XD1R", "XD1IP", "XD1P"]),
-    ("n", ["XNBD", "XC2.bottom", "XPF", "XPE1", "XPE2", "XD2N", "XD2K", "XD2F", "XD2G", "XC2.top"]),
-    ("p", ["XPC", "XPB", "XPA", "XD1S", "XD2P", "XD2R", "XD2S", "XSOB"]),
+# Floorplan, from the bottom: the CTIA strip, the reference strip, the trip and latch strip and the
+# ramp strip. Each strip is an n row and a p row facing one routing channel; a row is a list of
+# items abutted from the left. A chain is series gates on one diffusion, given by its devices and
+# the nets of its contact columns, so that inner nodes such as qa or rm2 never leave the diffusion.
+# The track levels of each channel follow from the pads, lines and caps that meet it (assign_levels).
+STRIPS = [
+    {
+        "name": "ctia",
+        "rows": [
+            ("n", "up", [("chain", ["XSF"], ["OUT", "IN"]), ("chain", ["XM3"], ["VSS", "CMP"]),
+                         ("fingers", ["XM1A", "XM1B", "XM1C", "XM1D", "XM1E", "XM1F"])]),
+            ("p", "down", [("gap", 0.8), ("chain", ["XMP3"], ["CMP", "VDD"]), ("gap", 1.2), ("chain", ["XMP1"], ["VDD", "OUT"])]),
+        ],
+    },
+    {
+        "name": "reference",
+        "rows": [
+            ("p", "up", [("chain", ["XNBS"], ["VDD", "vbn"]), ("chain", ["XMP2"], ["TH", "VDD"])]),
+            ("n", "down", [("stack", ["XM2A", "XM2B", "XM2C", "XM2D", "XM2E"]),
+                           ("chain", ["XAB"], ["VDD", "IN"]), ("chain", ["XSP", "XSD"], ["TH", "X", "IN"])]),
+        ],
+    },
+    {
+        "name": "latch",
+        "rows": [
+            ("n", "up", [("chain", ["XFRN"], ["FRSTB", "VSS"]), ("gap", 1.2), ("chain", ["XENN"], ["VSS", "EN"]),
+                          ("gap", 0.8), ("chain", ["XQR", "XQL"], ["VSS", "Q", "VSS"]), ("gap", 0.8),
+                          ("chain", ["XRH", "XRD", "XRE", "XRG", "XRF"], ["rm1", "QB", "rm1", "rm3", "rm2", "VSS"]),
+                          ("gap", 2.4), ("chain", ["XPF", "XPE1", "XPE2"], ["VSS", "pm", "PRE", "pm"], {"align": "PRE"}),
+                          ("chain", ["XNBD"], ["VSS", "vbn"])]),
+            ("p", "down", [("chain", ["XQA2", "XQA", "XQH"], ["VDD", "qa", "Q", "qa"]), ("chain", ["XENP"], ["EN", "VDD"]),
+                            ("chain", ["XRC", "XRB", "XRA2", "XRA", "XRS"], ["QB", "VDD", "QB", "ra1", "rs1", "VDD"]),
+                            ("gap", 4.4), ("chain", ["XPA", "XPB", "XPC"], ["PRE", "pa2", "VDD", "PRE"]),
+                            ("chain", ["XFRP"], ["VDD", "FRSTB"])]),
+        ],
+    },
+    {
+        "name": "ramps",
+        "rows": [
+            ("p", "up", [("chain", ["XD1R", "XD1IP"], ["D1B", "VDD", "D1"], {"align": "EN"}),
+                          ("chain", ["XD1P", "XD1T"], ["d1s", "d1t", "R1"], {"align": "QB"}),
+                          ("chain", ["XD1S"], ["d1s", "VDD"]), ("gap", 2.0), ("chain", ["XD2R"], ["D2B", "VDD"]),
+                          ("chain", ["XSOA", "XSOB"], ["VDD", "so1", "SPIKE"]), ("chain", ["XD2S"], ["VDD", "d2s"]),
+                          ("chain", ["XD2P"], ["R2", "d2s"])]),
+            ("n", "down", [("gap", 5.5),
+                            ("chain", ["XD1N", "XD1K", "XD1F", "XD1G", "XD1IN"], ["R1", "VSS", "D1B", "d1g", "VSS", "D1"]),
+                            ("gap", 1.2), ("chain", ["XSON2", "XSON1"], ["VSS", "SPIKE", "VSS"]),
+                            ("chain", ["XD2G", "XD2F", "XD2K", "XD2N"], ["VSS", "d2g", "D2B", "VSS", "R2"])]),
+        ],
+    },
 ]
-
-# Routing geometry in um: met2 stubs, met1 tracks, met3 trunks
-SPACE = 0.14
-STUB_HALF = 0.13
-STUB_END = 0.16
-TRACK_HALF = 0.13
-TRACK_END = 0.16
-LAND_HALF = 0.185
-LAND_END = 0.15
-TRUNK_HALF = 0.17
-TRUNK_SPACE = 0.3
-PITCH = 0.40
-EDGE = 0.30
-CLEAR = 0.3
-SLACK = 0.4
-SLOT = 0.8
-RING_MARGIN = 0.55
-METAL_MARGIN = 0.15
-ROW_GAP = {("n", "n"): 0.7, ("n", "p"): 0.7, ("p", "n"): 0.25, ("p", "p"): 2.0}
-MIM_KEEP = 1.34
-PLATE_KEEP = 1.2
-MIM_GAP = 1.5
-NUDGE = 0.7
-NUDGES = 12
 
 
 class PlanError(Exception):
-    """The netlist and the placement plan disagree, or the plan cannot be routed."""
-
-
-class Knot(PlanError):
-    """Stubs in a channel that order each other in a cycle."""
-
-    def __init__(self, channel, nets):
-        super().__init__(f"channel {channel}: stubs of {nets} block each other")
-        self.channel, self.nets = channel, nets
-
-
-class Blocked(PlanError):
-    """A routing clash that moving one n-row item to the right may clear."""
-
-    def __init__(self, item, reason):
-        super().__init__(reason)
-        self.item = item
+    """The netlist and the floorplan disagree, or the floorplan cannot be drawn."""
 
 
 @dataclass
@@ -97,106 +88,54 @@ class Element:
 
 
 @dataclass
-class Spec:
-    """One planned row item: a transistor, fingers, a series stack, a MIM plate contact or free space."""
-
-    form: str
-    name: str = ""
-    element: Element = None
-    count: int = 1
-    nets: tuple = ()
-    diodes: bool = False
-    plate: str = ""
-    gap: float = 0.0
-
-
-@dataclass
 class Item:
-    """A drawn row item: its cell, outline, terminals to route and place in the row."""
+    """A drawn row item: its cell, outline, pads as (net, x, y) and bulk strip, all in the item's frame."""
 
     name: str
-    kind: str
     cell: object
     outline: object
-    terminals: list = field(default_factory=list)
+    pads: list
+    bulk: object
+    metal: object
     x: float = 0.0
-    bulk: object = None
-    cap: str = ""
-    plate: str = ""
-    size: tuple = ()
-    pad_y: float = 0.0
+    align: str = ""
 
 
 @dataclass
-class Terminal:
-    """A device terminal to route: net, role, local stub x and via y, and the way chosen for it."""
+class Row:
+    """A placed row: kind, facing, items and the y of its diffusion edge."""
 
-    item: Item
-    role: str
-    net: str
-    x: float
-    y: float
-    way: str = ""
-    channel: int = -1
-    sides: tuple = ()
-    across: int = -1
-    pin: object = None
+    kind: str
+    face: str
+    items: list
+    y: float = 0.0
 
+    def sign(self):
+        """+1 for a row that faces up, -1 for a mirrored row."""
+        return 1 if self.face == "up" else -1
 
-@dataclass
-class Pin:
-    """Where a net's met2 enters a channel: a stub from above or below, or a trunk landing."""
+    def span(self, box):
+        """Low and high y of an item-frame box once the row is placed."""
+        low, high = self.y + self.sign() * box.bottom, self.y + self.sign() * box.top
+        return min(low, high), max(low, high)
 
-    net: str
-    x: float
-    side: str
-    half: float = STUB_HALF
-    terminal: Terminal = None
+    def outline(self):
+        """Low and high y of every item outline."""
+        spans = [self.span(item.outline) for item in self.items]
+        return min(low for low, _ in spans), max(high for _, high in spans)
 
+    def metal(self):
+        """Low and high y of every item's met1 and met2."""
+        spans = [self.span(item.metal) for item in self.items]
+        return min(low for low, _ in spans), max(high for _, high in spans)
 
-@dataclass
-class Trunk:
-    """A met3 riser joining a net's tracks in two channels, or leading a port from a channel to the edge."""
+    def right(self):
+        """x of the last outline's right edge."""
+        return max(item.x + item.outline.right for item in self.items)
 
-    net: str
-    channels: list
-    low: int
-    high: int
-    x: float = 0.0
-    landings: dict = field(default_factory=dict)
-
-
-@dataclass
-class Segment:
-    """A piece of a net's track between two of its stub columns."""
-
-    net: str
-    low: float
-    high: float
-    pins: list
-    reach: tuple = ()
-    level: int = -1
-
-
-@dataclass
-class Route:
-    """A routed channel: its segments, the gap above each level, and the levels each pin meets."""
-
-    segments: list
-    gaps: list
-    levels: int
-    touches: dict
-
-
-@dataclass
-class Plan:
-    """Everything routing decided: row origins, channel routes and level ys, trunks and MIM boxes."""
-
-    origins: list
-    routes: dict
-    level_ys: dict
-    trunks: list
-    caps: dict
+    def left(self):
+        """x of the first outline's left edge."""
+        return min(item.x + item.outline.left for item in self.items)
 
 
 def snap(value):
@@ -246,808 +185,701 @@ def read_netlist(path, cell):
     return ports, elements
 
 
-def check_parallel(name, members, elements):
-    """Return the shared element of a parallel group, refusing any member that differs."""
-    first = elements[members[0]]
-    for member in members[1:]:
-        other = elements[member]
-        if (other.kind, other.nets, other.w, other.l) != (first.kind, first.nets, first.w, first.l):
-            raise PlanError(f"{name}: {member} is not parallel to {members[0]}; nets or size differ")
-    return first
+# Routing in um: met1 tracks and pads, met2 stubs, met3 lines between channels
+TRACK_HALF = 0.13
+TRACK_END = 0.16
+TRACK_PITCH = 0.40
+PAD_CLEAR = 0.14
+STUB_HALF = 0.13
+LINE_HALF = 0.17
+LAND_HALF = 0.185
+INTERIOR = 0.6
+TREE_HALF = 0.15
+MAX_LEVELS = 12
+SPACE = 0.14
+ROW_GAP = {("n", "p"): 0.7, ("p", "n"): 0.25}
+RING_MARGIN = 0.55
+RISER_HALF = 0.16
+CAP_KEEP = 1.34
+CAP_GAP = 1.5
 
 
-def check_series(name, members, elements):
-    """Return the chain's drain, gate, source and bulk, and whether each gate is tied to its own drain."""
-    chain = [elements[member] for member in members]
-    first = chain[0]
-    for one in chain:
-        if (one.kind, one.w, one.l, one.nets[3]) != (first.kind, first.w, first.l, first.nets[3]):
-            raise PlanError(f"{name}: {one.name} differs from {first.name} in kind, size or bulk")
-    for upper, lower in zip(chain, chain[1:]):
-        if upper.nets[2] != lower.nets[0]:
-            raise PlanError(f"{name}: the source of {upper.name} is not the drain of {lower.name}")
-    inner = {one.nets[2] for one in chain[:-1]}
-    for other in elements.values():
-        if other.name not in members and inner & set(other.nets):
-            raise PlanError(f"{name}: inner node {sorted(inner & set(other.nets))} also reaches {other.name}")
-    joined = all(one.nets[1] == first.nets[1] for one in chain) and first.nets[1] == first.nets[0]
-    diodes = all(one.nets[1] == one.nets[0] for one in chain)
-    if not (joined or diodes):
-        raise PlanError(f"{name}: its gates are neither joined to the top drain nor each tied to its own drain")
-    return (first.nets[0], first.nets[1], chain[-1].nets[2], first.nets[3]), diodes and not joined
-
-
-def expand_plan(elements, plan):
-    """Check the plan against the netlist; return the rows as (kind, [Spec])."""
-    placed, rows = {}, []
-    for index, (kind, names) in enumerate(plan):
-        if kind not in RAILS:
-            raise PlanError(f"row {index}: kind {kind} is neither n nor p")
-        specs = []
-        for name in names:
-            if name.startswith("+"):
-                specs.append(Spec("gap", gap=float(name[1:])))
-                continue
-            base, _, plate = name.partition(".")
-            members = PARALLEL.get(base) or SERIES.get(base) or [base]
-            for member in members:
-                if member not in elements:
-                    raise PlanError(f"row {index}: {member} is not in the netlist")
-                if (member, plate) in placed:
-                    raise PlanError(f"row {index}: {name} is placed twice")
-                placed[(member, plate)] = index
-            element = elements[members[0]]
-            if element.kind == "mim":
-                if plate not in ("top", "bottom"):
-                    raise PlanError(f"row {index}: place {base} as {base}.bottom and {base}.top")
-                if kind != "n":
-                    raise PlanError(f"row {index}: MIM contacts go in n rows, where no well needs bridging")
-                specs.append(Spec("plate", base, element, plate=plate))
-            elif element.kind != kind:
-                raise PlanError(f"row {index}: {name} is a {element.kind}fet in a {kind} row")
-            elif base in PARALLEL:
-                element = check_parallel(base, members, elements)
-                specs.append(Spec("parallel", base, element, len(members), tuple(element.nets)))
-            elif base in SERIES:
-                nets, diodes = check_series(base, members, elements)
-                specs.append(Spec("series", base, element, len(members), nets, diodes))
-            else:
-                specs.append(Spec("single", base, element, 1, tuple(element.nets)))
-        rows.append((kind, specs))
-    for name, element in elements.items():
-        for plate in (["bottom", "top"] if element.kind == "mim" else [""]):
-            if (name, plate) not in placed:
-                raise PlanError(f"{name}{'.' + plate if plate else ''} is in the netlist but not in the plan")
-    for name, element in elements.items():
-        if element.kind == "mim":
-            if placed[(name, "top")] != placed[(name, "bottom")]:
-                raise PlanError(f"{name}: both plate contacts must sit in one row")
-            order = [spec.plate for spec in rows[placed[(name, "top")]][1] if spec.name == name]
-            if order != ["bottom", "top"]:
-                raise PlanError(f"{name}: its bottom contact must come before its top contact")
-    return rows
-
-
-def via1(cell, x, y, wide=False):
-    """Draw a via1 cut with met1 and met2 pads, the 0.085 um enclosure along y, or along x when wide."""
-    a, b = (0.16, 0.13) if wide else (0.13, 0.16)
-    p.rect(cell, "via", snap(x - 0.075), snap(y - 0.075), snap(x + 0.075), snap(y + 0.075))
-    p.rect(cell, "met1", snap(x - a), snap(y - b), snap(x + a), snap(y + b))
-    p.rect(cell, "met2", snap(x - a), snap(y - b), snap(x + a), snap(y + b))
-
-
-def columns(l, count):
-    """Left edges of a primitive transistor's contact columns, in um from its diffusion corner."""
-    pitch = (p.SOURCE_DRAIN + p.nm(l)) / 1000
-    return [snap(i * pitch + p.GATE_TO_CONTACT / 1000) for i in range(count + 1)]
-
-
-def rail_strip():
-    """The tap strip's met1 box of any primitive transistor, which the row rail follows."""
-    scratch = db.Layout()
-    scratch.dbu = 0.001
-    return p.nfet_hv(scratch.create_cell("dry"), 0, 0, 0.42, 0.5)["bulk"].box
-
-
-def draw_transistor(layout, spec, kind):
-    """Draw a transistor item in its own cell with terminal vias and rail straps; return the Item."""
-    cell = layout.create_cell(f"{CELL}_{spec.name}")
+def draw_chain(layout, kind, elements, names, nets):
+    """Draw a chain item: series gates on one diffusion, checked against the netlist."""
+    devices = [elements[name] for name in names]
     rail = RAILS[kind]
-    drain, gate, source, bulk = spec.nets
-    element = spec.element
-    series = spec.form == "series"
-    if series:
-        stack = p.nfet_hv_stack if kind == "n" else p.pfet_hv_stack
-        device = stack(cell, 0, 0, element.w, element.l, spec.count, diode=spec.diodes)
-        if spec.diodes:
-            gate = None
-    else:
-        make = p.nfet_hv if kind == "n" else p.pfet_hv
-        device = make(cell, 0, 0, element.w, element.l, nf=spec.count)
-    if bulk != rail:
-        raise PlanError(f"{spec.name}: bulk {bulk} differs from the {kind} row's {rail}, which its tap joins")
-    item = Item(spec.name, "device", cell, device.box, bulk=device["bulk"].box)
-    cols = columns(element.l, spec.count)
-    sources = [0] if series else list(range(0, spec.count + 1, 2))
-    drains = [spec.count] if series else list(range(1, spec.count + 1, 2))
+    if len(nets) != len(devices) + 1:
+        raise PlanError(f"chain {names}: {len(devices)} gates need {len(devices) + 1} column nets")
+    for index, device in enumerate(devices):
+        drain, _gate, source, bulk = device.nets
+        if device.kind != kind:
+            raise PlanError(f"{device.name} is a {device.kind}fet in a {kind} row")
+        if bulk != rail:
+            raise PlanError(f"{device.name}: bulk {bulk} is not the {kind} row's {rail}")
+        if {drain, source} != {nets[index], nets[index + 1]}:
+            raise PlanError(f"{device.name} joins {drain} and {source}, not {nets[index]} and {nets[index + 1]}")
+        if device.w != devices[0].w:
+            raise PlanError(f"chain {names}: {device.name} is {device.w} um wide, unlike {devices[0].name}")
 
-    # Strap the source to the rail, or give it a via
-    if source == rail:
-        for i in sources:
-            p.rect(cell, "met1", snap(cols[i] - 0.03), item.bulk.top, snap(cols[i] + 0.2), device["source"].box.bottom)
-    else:
-        x, y = snap(cols[0] + 0.085), snap(device["source"].box.bottom + 0.13)
-        via1(cell, x, y, wide=True)
-        item.terminals.append(Terminal(item, "source", source, x, y))
-
-    # Give the drain a via, and drop it to the rail when it is the rail's net
-    x, y = snap(cols[drains[0]] + 0.085), snap(device["drain"].box.top - 0.1)
-    via1(cell, x, y, wide=True)
-    if drain == rail:
-        rail_y = snap(item.bulk.bottom + 0.1)
-        via1(cell, x, rail_y, wide=True)
-        p.rect(cell, "met2", snap(x - STUB_HALF), rail_y, snap(x + STUB_HALF), y)
-    else:
-        item.terminals.append(Terminal(item, "drain", drain, x, y))
-
-    # Give the gate a via
-    if gate is not None:
+    # Pad a column when its net leaves the chain or appears twice
+    inside = {name for name in names}
+    uses = []
+    for net in nets:
+        outside = any(net in element.nets for element in elements.values() if element.name not in inside)
+        if net == rail:
+            uses.append("rail")
+        elif outside or nets.count(net) > 1 or net in PORTS:
+            uses.append("pad")
+        else:
+            uses.append("")
+    cell = layout.create_cell(f"{CELL}_{names[0][1:]}")
+    device = p.chain(cell, 0, 0, kind, devices[0].w, [one.l for one in devices], uses)
+    pads = []
+    for index, one in enumerate(devices):
+        gate = one.nets[1]
         if gate == rail:
-            raise PlanError(f"{spec.name}: a gate on {rail} cannot pass its source column to the rail")
-        x, y = snap(cols[0] + 0.04), snap(device["gate"].box.top - 0.1)
-        via1(cell, x, y, wide=True)
-        item.terminals.append(Terminal(item, "gate", gate, x, y))
-    return item
+            raise PlanError(f"{one.name}: a gate on {rail} is not drawn")
+        pads.append((gate, device[f"gate{index}"]))
+    for index, use in enumerate(uses):
+        if use == "pad":
+            pads.append((nets[index], device[f"col{index}"]))
+    return finish_item(cell, "+".join(names), device, pads)
 
 
-def draw_plate(layout, spec, kind, rail):
-    """Draw a MIM plate contact slot; a plate on the rail's net drops straight onto the rail."""
-    element = spec.element
-    net = element.nets[0] if spec.plate == "top" else element.nets[1]
-    cell = layout.create_cell(f"{CELL}_{spec.name}_{spec.plate}")
-    item = Item(f"{spec.name}.{spec.plate}", "plate", cell, db.DBox(0, 0, SLOT, 0), cap=spec.name,
-                plate=spec.plate, size=(element.w, element.l), bulk=rail)
-    upper = "met4" if spec.plate == "top" else "met3"
-    if net == RAILS[kind]:
-        item.pad_y = snap(rail.center().y)
-        p.via_stack(cell, SLOT / 2, item.pad_y, upper, "met1")
-    else:
-        item.pad_y = snap(rail.top + 1.2)
-        p.via_stack(cell, SLOT / 2, item.pad_y, upper, "met2")
-        item.terminals.append(Terminal(item, "plate", net, SLOT / 2, item.pad_y))
-    return item
+def draw_fingers(layout, kind, elements, names):
+    """Draw parallel devices as the fingers of one transistor, its source on the rail."""
+    first = elements[names[0]]
+    for name in names[1:]:
+        other = elements[name]
+        if (other.kind, other.nets, other.w, other.l) != (first.kind, first.nets, first.w, first.l):
+            raise PlanError(f"{name} is not parallel to {names[0]}; nets or size differ")
+    drain, gate, source, bulk = first.nets
+    if source != RAILS[kind] or bulk != RAILS[kind]:
+        raise PlanError(f"{names[0]}: fingers need source and bulk on {RAILS[kind]}")
+    cell = layout.create_cell(f"{CELL}_{names[0][1:]}")
+    make = p.nfet_hv if kind == "n" else p.pfet_hv
+    device = make(cell, 0, 0, first.w, first.l, nf=len(names))
+    count = len(names)
+    columns = [snap(i * (p.SOURCE_DRAIN + p.nm(first.l)) / 1000 + p.GATE_TO_CONTACT / 1000) for i in range(count + 1)]
+
+    # Strap the sources down to the tap
+    bulk_box = device["bulk"].box
+    for i in range(0, count + 1, 2):
+        p.rect(cell, "met1", snap(columns[i] - 0.03), bulk_box.top, snap(columns[i] + 0.2), device["source"].box.bottom)
+    # Sit the gate's via on the gate pad's lower edge, since the source column runs 0.14 um below it
+    pads = [(gate, pad_at(cell, snap(columns[0] + 0.085), snap(device["gate"].box.bottom + 0.13), wide=True)),
+            (drain, pad_at(cell, snap(columns[1] + 0.085), snap(device["drain"].box.top - 0.16)))]
+    return finish_item(cell, names[0][:-1], device, pads)
 
 
-def draw_items(layout, specs):
-    """Draw every planned item once; return the rows as (kind, [Item or gap width])."""
-    rail = rail_strip()
-    rows = []
-    for index, (kind, row_specs) in enumerate(specs):
-        items = []
-        for spec in row_specs:
-            if spec.form == "gap":
-                if kind == "p" and spec.gap < ROW_GAP[("p", "p")]:
-                    raise PlanError(f"row {index}: pfet wells closer than {ROW_GAP[('p', 'p')]} um must abut")
-                if kind == "n" and spec.gap < ROW_GAP[("n", "n")]:
-                    raise PlanError(f"row {index}: nfets closer than {ROW_GAP[('n', 'n')]} um must abut")
-                items.append(spec.gap)
-            elif spec.form == "plate":
-                items.append(draw_plate(layout, spec, kind, rail))
-            else:
-                items.append(draw_transistor(layout, spec, kind))
-        rows.append((kind, items))
-    return rows
+def draw_stack(layout, kind, elements, names):
+    """Draw a diode-connected series stack on one diffusion, its foot on the rail."""
+    chain = [elements[name] for name in names]
+    for upper, lower in zip(chain, chain[1:]):
+        if upper.nets[2] != lower.nets[0] or (upper.w, upper.l) != (lower.w, lower.l):
+            raise PlanError(f"{upper.name} and {lower.name} do not form a stack of equal devices")
+    top = chain[0].nets[0]
+    if any(one.nets[1] != top for one in chain) or chain[-1].nets[2] != RAILS[kind]:
+        raise PlanError(f"{names[0]}: every gate must join the top drain and the foot must sit on {RAILS[kind]}")
+    cell = layout.create_cell(f"{CELL}_{names[0][1:]}")
+    make = p.nfet_hv_stack if kind == "n" else p.pfet_hv_stack
+    device = make(cell, 0, 0, chain[0].w, chain[0].l, len(chain), diode=False)
+    bulk_box = device["bulk"].box
+    left = snap(p.GATE_TO_CONTACT / 1000)
+    p.rect(cell, "met1", snap(left - 0.03), bulk_box.top, snap(left + 0.2), device["source"].box.bottom)
+    drain = device["drain"].box
+    gate = device["gate"].box
+    pads = [(top, pad_at(cell, snap(drain.right - 0.16), snap(drain.top - 0.16))),
+            (top, pad_at(cell, snap(left + 0.085), snap(gate.bottom + 0.13), wide=True))]
+    return finish_item(cell, names[0][:-1], device, pads)
 
 
-def line_up(drawn, nudges):
-    """Set each item's x from the left, with free space where the plan or a nudge asks; return the rows."""
-    rows = []
-    for kind, entries in drawn:
-        items, cursor = [], 0.0
-        for entry in entries:
-            if isinstance(entry, float):
-                cursor = snap(cursor + entry)
-                continue
-            cursor = snap(cursor + nudges.get(entry.name, 0.0))
-            entry.x = snap(cursor - entry.outline.left)
-            cursor = snap(entry.x + entry.outline.right)
-            for terminal in entry.terminals:
-                terminal.way, terminal.channel, terminal.pin = "", -1, None
-            items.append(entry)
-        if not any(item.kind == "device" for item in items):
-            raise PlanError(f"a {kind} row holds no transistor")
-        rows.append((kind, items))
-    return rows
+def pad_at(cell, x, y, wide=False):
+    """Draw a via1 with met1 and met2 pads at (x, y), the met1 pad long in x when wide; return the pad box."""
+    p.rect(cell, "via", snap(x - 0.075), snap(y - 0.075), snap(x + 0.075), snap(y + 0.075))
+    p.rect(cell, "met2", snap(x - 0.13), snap(y - 0.16), snap(x + 0.13), snap(y + 0.16))
+    a, b = (0.16, 0.13) if wide else (0.13, 0.16)
+    return p.Terminal("met1", p.rect(cell, "met1", snap(x - a), snap(y - b), snap(x + a), snap(y + b)))
 
 
-def row_extent(kind, items):
-    """Local y extents of a row, mirrored for p rows: metal (met1 and met2) and device outline."""
-    metal, outline = db.DBox(), db.DBox()
-    for item in items:
-        for name in ("met1", "met2"):
-            metal += item.cell.dbbox_per_layer(p.layer(item.cell, name))
-        if item.kind == "device":
-            outline += item.outline
-    if kind == "p":
-        metal = db.DBox(metal.left, -metal.top, metal.right, -metal.bottom)
-        outline = db.DBox(outline.left, -outline.top, outline.right, -outline.bottom)
-    return metal, outline
+def finish_item(cell, name, device, pads):
+    """Collect an item's outline, pads, bulk strip and metal extent."""
+    metal = db.DBox()
+    for layer_name in ("met1", "met2"):
+        metal += cell.dbbox_per_layer(p.layer(cell, layer_name))
+    found = [(net, terminal.x, terminal.y) for net, terminal in pads]
+    return Item(name, cell, device.box, found, device["bulk"].box, metal)
 
 
-def choose_ways(rows):
-    """Send gates to the pair's channel and sources the other way; drains and plates go where their net is."""
-    count = len(rows)
-    for index, (kind, items) in enumerate(rows):
-        gate_side = index + 1 if kind == "n" else index
-        source_side = index if kind == "n" else index + 1
-        across = index - 1 if kind == "n" else index + 1
-        for item in items:
-            for terminal in item.terminals:
-                terminal.sides = (gate_side, source_side)
-                if terminal.net in RAILS.values():
-                    if terminal.role != "gate" and 0 <= across < count and rows[across][0] != kind \
-                            and RAILS[rows[across][0]] == terminal.net:
-                        terminal.way, terminal.channel, terminal.across = "rail", source_side, across
-                        continue
-                    raise PlanError(f"{item.name}: its {terminal.role} on {terminal.net} has no rail to reach")
-                if terminal.role == "gate":
-                    terminal.way, terminal.channel = "channel", gate_side
-                elif terminal.role == "source":
-                    terminal.way, terminal.channel = "channel", source_side
-    forced = defaultdict(int)
-    for _, items in rows:
-        for item in items:
-            for terminal in item.terminals:
-                if terminal.way:
-                    forced[(terminal.net, terminal.channel)] += 1
-    for _, items in rows:
-        for item in items:
-            for terminal in item.terminals:
-                if not terminal.way:
-                    gate_side, source_side = terminal.sides
-                    away = forced[(terminal.net, source_side)] > forced[(terminal.net, gate_side)]
-                    terminal.way, terminal.channel = "channel", source_side if away else gate_side
+def draw_item(layout, kind, elements, spec):
+    """Draw one planned item."""
+    form, names = spec[0], spec[1]
+    missing = [name for name in names if name not in elements]
+    if missing:
+        raise PlanError(f"{missing} are not in the netlist")
+    if form == "chain":
+        return draw_chain(layout, kind, elements, names, spec[2])
+    if form == "fingers":
+        return draw_fingers(layout, kind, elements, names)
+    if form == "stack":
+        return draw_stack(layout, kind, elements, names)
+    raise PlanError(f"item form {form} is unknown")
 
 
-def terminal_x(item, terminal):
-    """The terminal's stub x in the core."""
-    return snap(item.x + terminal.x)
+def build_rows(layout, elements):
+    """Draw every item once and line up each row from x = 0; return the strips as lists of Rows.
 
-
-def collect_pins(rows, trunks):
-    """Gather each channel's stubs and trunk landings."""
-    pins = defaultdict(list)
-    for index, (kind, items) in enumerate(rows):
-        for item in items:
-            for terminal in item.terminals:
-                if terminal.way == "channel":
-                    side = "lower" if terminal.channel == index + 1 else "upper"
-                    terminal.pin = Pin(terminal.net, terminal_x(item, terminal), side, terminal=terminal)
-                    pins[terminal.channel].append(terminal.pin)
-    for trunk in trunks:
-        trunk.landings = {}
-        for channel in trunk.channels:
-            same = [pin for pin in pins[channel] if pin.side == "landing" and pin.net == trunk.net and pin.x == trunk.x]
-            if not same:
-                same = [Pin(trunk.net, trunk.x, "landing", LAND_HALF)]
-                pins[channel].append(same[0])
-            trunk.landings[channel] = same[0]
-    return pins
-
-
-def plan_trunks(rows, pins, banned, right):
-    """Join each net's tracks in successive channels with met3 trunks, and lead ports out to the edge."""
-    count = len(rows)
-    channels = defaultdict(set)
-    for channel, found in pins.items():
-        for pin in found:
-            channels[pin.net].add(channel)
-    trunks = []
-    for net, found in sorted(channels.items()):
-        found = sorted(found)
-        for a, b in zip(found, found[1:]):
-            trunks.append(Trunk(net, [a, b], 2 * a, 2 * b))
-        if net in PORTS:
-            if net in BOTTOM_PORTS or found[0] <= count - found[-1]:
-                trunks.append(Trunk(net, [found[0]], -1, 2 * found[0]))
-            else:
-                trunks.append(Trunk(net, [found[-1]], 2 * found[-1], 2 * count + 1))
-    trunks.sort(key=lambda trunk: (trunk.low - trunk.high, trunk.net, trunk.low))
-    grid = [snap(0.3 + 0.05 * i) for i in range(int((right - 0.6) / 0.05) + 1)]
-    ordered = {channel: sorted(found, key=lambda pin: pin.x) for channel, found in pins.items()}
-    xs = {channel: [pin.x for pin in found] for channel, found in ordered.items()}
-    done = []
-    for trunk in trunks:
-        mine = {channel: [pin for pin in pins[channel] if pin.net == trunk.net] for channel in trunk.channels}
-        landed = {other.x for other in done if other.net == trunk.net and set(other.channels) & set(trunk.channels)}
-        own = sorted({pin.x for group in mine.values() for pin in group} | landed)
-        crossing = [other for other in done if other.low <= trunk.high and trunk.low <= other.high]
-        walls = [(low, high) for net, low, high, first, last in banned
-                 if net in (None, trunk.net) and first <= trunk.high and trunk.low <= last]
-        best = None
-        for x in sorted(set(grid) | set(own)):
-            if not 0.3 <= x <= right - 0.3:
-                continue
-            if any(0 < abs(x - other) < LAND_HALF + STUB_HALF + SPACE for other in own):
-                continue
-            if any(abs(x - other.x) < 2 * TRUNK_HALF + TRUNK_SPACE and not (other.net == trunk.net and other.x == x)
-                   for other in crossing):
-                continue
-            if any(low <= x <= high for low, high in walls):
-                continue
-
-            # Weigh the track stretched to reach x, and every new order the landing forces on other stubs
-            cost = 0.0
-            for channel in trunk.channels:
-                spread = [pin.x for pin in mine[channel]]
-                cost += 1.5 * (max(0.0, min(spread) - x) + max(0.0, x - max(spread)))
-                sides = {pin.side for pin in mine[channel] if pin.x == x}
-                near = ordered[channel][bisect.bisect_left(xs[channel], x - 0.6):bisect.bisect_right(xs[channel], x + 0.6)]
-                for pin in near:
-                    if pin.net == trunk.net or abs(pin.x - x) >= pin.half + LAND_HALF + SPACE:
-                        continue
-                    if not ("upper" in sides and pin.side != "upper" or "lower" in sides and pin.side != "lower"):
-                        cost += 20.0
-            if best is None or cost < best[0]:
-                best = (cost, x)
-        if best is None:
-            raise PlanError(f"no free x for a {trunk.net} trunk from position {trunk.low} to {trunk.high}")
-        trunk.x = best[1]
-        done.append(trunk)
-    return done
-
-
-def split_nets(pins):
-    """Cut each net's track at its stub columns so that the pieces may sit at different levels."""
-    by_net = defaultdict(list)
-    for pin in pins:
-        by_net[pin.net].append(pin)
-    segments = []
-    for net, group in sorted(by_net.items()):
-        stubs = sorted({pin.x for pin in group if pin.side != "landing"})
-        landings = [pin for pin in group if pin.side == "landing"]
-        points = stubs or [landings[0].x]
-        pairs = list(zip(points, points[1:])) or [(points[0], points[0])]
-        pieces = [Segment(net, low, high, [pin for pin in group if pin.side != "landing" and pin.x in (low, high)])
-                  for low, high in pairs]
-
-        # Stretch the end pieces over landings beyond the stubs, since a landing never splits a track
-        outer = [landing.x for landing in landings]
-        pieces[0].low = min([pieces[0].low] + outer)
-        pieces[-1].high = max([pieces[-1].high] + outer)
-        for landing in landings:
-            next(piece for piece in pieces if piece.low <= landing.x <= piece.high).pins.append(landing)
-        for piece in pieces:
-            left = max([TRACK_END] + [pin.half for pin in piece.pins if pin.x == piece.low])
-            right = max([TRACK_END] + [pin.half for pin in piece.pins if pin.x == piece.high])
-            piece.reach = (piece.low - left, piece.high + right)
-        segments.extend(pieces)
-    return segments
-
-
-def route_channel(index, pins, floor=None):
-    """Give each track segment a level so that no two nets' met2 overlap; return the Route.
-
-    floor gives the lower row's metal top under an x span; segments over tall devices then wait for the
-    levels to rise past them, and shorter ones fill the levels below.
+    An item may ask to align its first pad of a net with the same net's pad in the row below, back to
+    back with it, so that one met2 strap joins the two rows' channels without a met3 line.
     """
-    segments = split_nets(pins)
-    owners = defaultdict(list)
-    for number, segment in enumerate(segments):
-        for pin in segment.pins:
-            owners[id(pin)].append(number)
-
-    # Order segments wherever a stub from above would cross one from below
-    below = defaultdict(set)
-    for a in pins:
-        for b in pins:
-            if a.net == b.net or abs(a.x - b.x) >= a.half + b.half + SPACE:
-                continue
-            if a.side == "upper" and b.side in ("lower", "landing") or a.side == "landing" and b.side == "lower":
-                for upper in owners[id(a)]:
-                    below[upper].update(owners[id(b)])
-            elif a.side == b.side and a.side != "landing":
-                raise PlanError(f"channel {index}: stubs of {a.net} and {b.net} at x = {a.x} and {b.x} clash")
-
-    # Fill levels from the bottom, left edge first
-    lows = {number: floor(*segment.reach) + EDGE if floor else 0.0 for number, segment in enumerate(segments)}
-    remaining, level, height = set(range(len(segments))), 0, None
-    while remaining:
-        ready = sorted((number for number in remaining if not below[number] & remaining),
-                       key=lambda number: segments[number].reach)
-        if not ready:
-            raise Knot(index, sorted({segments[number].net for number in remaining if below[number] & remaining}))
-        lowest = min(lows[number] for number in ready)
-        height = lowest if height is None else max(height + PITCH, lowest)
-        ready = [number for number in ready if lows[number] <= height + SLACK]
-        last = None
-        for number in ready:
-            segment = segments[number]
-            if last is not None and not (segment.net == last.net and segment.low == last.high) \
-                    and segment.reach[0] < last.reach[1] + SPACE:
-                continue
-            segment.level = level
-            remaining.discard(number)
-            last = segment
-        level += 1
-
-    # Widen a gap where the ends of two stubs face each other across it
-    touches = {id(pin): sorted(segments[number].level for number in owners[id(pin)]) for pin in pins}
-    gaps = [PITCH] * max(level - 1, 0)
-    for a in pins:
-        for b in pins:
-            if a.net == b.net or a.side == "lower" or b.side == "upper" or abs(a.x - b.x) >= a.half + b.half + SPACE:
-                continue
-            a_low, b_high = touches[id(a)][0], touches[id(b)][-1]
-            if a_low <= b_high and not (a.side == b.side == "landing" and a_low != b_high):
-                raise PlanError(f"channel {index}: {a.net} and {b.net} overlap at x = {a.x}")
-            if a_low == b_high + 1:
-                ends = (LAND_END if a.side == "landing" else STUB_END) + (LAND_END if b.side == "landing" else STUB_END)
-                gaps[b_high] = max(gaps[b_high], snap(ends + SPACE))
-    return Route(segments, gaps, level, touches)
-
-
-def knotted_landings(knot, pins, trunks):
-    """Ban each landing in a knot from the stretch where it would sit against another net's stub."""
-    found = []
-    for trunk in trunks:
-        landing = trunk.landings.get(knot.channel)
-        if landing is None or trunk.net not in knot.nets:
-            continue
-        for pin in pins:
-            reach = pin.half + LAND_HALF + SPACE
-            if pin.net != trunk.net and pin.side != "landing" and abs(pin.x - landing.x) < reach:
-                found.append((trunk.net, snap(pin.x - reach), snap(pin.x + reach), 2 * knot.channel, 2 * knot.channel))
-    return found
-
-
-def knotted_item(knot, pins, rows):
-    """Pick an n-row item whose stub takes part in a knot, to move it aside."""
-    found = []
-    for a in pins:
-        for b in pins:
-            if a.side == "upper" and b.side == "lower" and a.net != b.net and {a.net, b.net} <= set(knot.nets) \
-                    and abs(a.x - b.x) < a.half + b.half + SPACE:
-                found += [pin.terminal.item for pin in (a, b)]
-    n_items = {item.name for kind, items in rows if kind == "n" for item in items}
-    found = [item for item in found if item.name in n_items]
-    if not found:
-        raise knot
-    return max(found, key=lambda item: item.x).name
-
-
-def check_rail_drops(rows, pins):
-    """Refuse a rail drop that would cross another net's stub in the channel it spans."""
-    n_items = {item.name for kind, items in rows if kind == "n" for item in items}
-    for kind, items in rows:
-        for item in items:
-            for terminal in item.terminals:
-                if terminal.way != "rail":
+    placed = set()
+    strips = []
+    below = None
+    for strip in STRIPS:
+        rows = []
+        for kind, face, specs in strip["rows"]:
+            items, cursor = [], 0.0
+            for spec in specs:
+                if spec[0] == "gap":
+                    cursor = snap(cursor + spec[1])
                     continue
-                x = terminal_x(item, terminal)
-                for pin in pins[terminal.channel]:
-                    if abs(pin.x - x) < pin.half + STUB_HALF + SPACE:
-                        other = pin.terminal.item.name if pin.terminal else item.name
-                        name = item.name if item.name in n_items else other
-                        raise Blocked(name, f"{item.name}: its drop to the {terminal.net} rail at x = {x} "
-                                            f"crosses {pin.net} in channel {terminal.channel}")
+                for name in spec[1]:
+                    if name in placed:
+                        raise PlanError(f"{name} is placed twice")
+                    placed.add(name)
+                item = draw_item(layout, kind, elements, spec)
+                item.x = snap(cursor - item.outline.left)
+                if len(spec) > 3 and "align" in spec[3]:
+                    net = spec[3]["align"]
+                    own = min(x for one, x, _ in item.pads if one == net)
+                    targets = sorted(other.x + x for other in (below.items if below else []) for one, x, _ in other.pads
+                                     if one == net and other.x + x >= item.x + own - 1e-6)
+                    if not targets:
+                        raise PlanError(f"{item.name}: no pad of {net} in the row below at or right of x = {item.x + own:.2f}")
+                    item.x = snap(targets[0] - own)
+                    item.align = net
+                cursor = snap(item.x + item.outline.right)
+                items.append(item)
+            rows.append(Row(kind, face, items))
+            below = rows[-1]
+        strips.append(rows)
+    missing = sorted(name for name, element in elements.items() if element.kind != "mim" and name not in placed)
+    if missing:
+        raise PlanError(f"{missing} are in the netlist but not in the floorplan")
+    return strips
 
 
-def well_box(items):
-    """The box that fills a p row's wells in the row's unmirrored coordinates, since wells of unequal depth
-    side by side leave notches narrower than the 2 um HV n-well spacing."""
-    box = db.DBox()
-    for item in items:
-        if item.kind == "device":
-            box += item.outline.moved(item.x, 0)
-    return box
+def stack_rows(strips, counts):
+    """Set each row's y from the bottom and each channel's track ys; return the track ys per strip."""
+    tracks, cursor = [], 0.0
+    for index, (lower, upper) in enumerate(strips):
+        levels = max(1, counts[index])
+
+        # Abut the lower row on what lies below
+        lower.y = 0.0
+        low, _ = lower.outline()
+        lower.y = snap(cursor - low)
+
+        # Stack the tracks over the lower row's pads, then the upper row over the tracks
+        _, metal_top = lower.metal()
+        first = snap(metal_top + PAD_CLEAR + TRACK_HALF)
+        ys = [snap(first + level * TRACK_PITCH) for level in range(levels)]
+        upper.y = 0.0
+        metal_low, _ = upper.metal()
+        outline_low, _ = upper.outline()
+        _, outline_top = lower.outline()
+        need = max(ys[-1] + TRACK_HALF + PAD_CLEAR - metal_low,
+                   outline_top + ROW_GAP[(lower.kind, upper.kind)] - outline_low)
+        upper.y = snap(need)
+        tracks.append(ys)
+        _, cursor = upper.outline()
+    return tracks
 
 
 @dataclass
-class Profile:
-    """A row's items seen from a channel: x span, metal and outline y in row coordinates, mirrored for p."""
+class Channel:
+    """One strip's routing channel: its track ys, the pads that meet it and extra points on each net's track."""
 
-    left: float
-    right: float
-    metal: tuple
-    outline: tuple = None
+    index: int
+    ys: list
+    levels: list
+    pads: list = field(default_factory=list)
+    points: dict = field(default_factory=lambda: defaultdict(list))
+    served: set = field(default_factory=set)
+
+    def level_y(self, net):
+        """The y of a net's track in this channel."""
+        for level, nets in enumerate(self.levels):
+            if net in nets:
+                return self.ys[level]
+        raise PlanError(f"channel {STRIPS[self.index]['name']} has no track for {net}")
 
 
-def profiles(kind, items):
-    """The row's items and its rail as Profiles."""
+class Shapes:
+    """Routing shapes by layer and net, for the clearance check before the cell is written."""
+
+    def __init__(self, top):
+        """Start empty, drawing into top."""
+        self.top = top
+        self.found = defaultdict(lambda: defaultdict(db.Region))
+        self.cuts = defaultdict(list)
+
+    def via(self, layer_name, net, x, y):
+        """Draw a via cut centred at (x, y) unless one of the same net already sits within a pitch; refuse a foreign one."""
+        half, pitch = {"via": (0.075, 0.32), "via2": (0.1, 0.4), "via3": (0.1, 0.4)}[layer_name]
+        for other, ox, oy in self.cuts[layer_name]:
+            if abs(ox - x) < pitch and abs(oy - y) < pitch:
+                if other == net:
+                    return
+                raise PlanError(f"{layer_name}: cuts of {net} and {other} sit closer than {pitch} um near ({x:.2f}, {y:.2f})")
+        self.cuts[layer_name].append((net, x, y))
+        self.box(layer_name, net, x - half, y - half, x + half, y + half)
+
+    def box(self, layer_name, net, x1, y1, x2, y2):
+        """Draw a box and record it under its net."""
+        drawn = p.rect(self.top, layer_name, snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.found[layer_name][net].insert(db.Box(p.nm(drawn.left), p.nm(drawn.bottom), p.nm(drawn.right), p.nm(drawn.top)))
+        return drawn
+
+    def close(self, spacing):
+        """Fill the gaps narrower than a layer's spacing between shapes of one net, which DRC would flag."""
+        for layer_name, gap in spacing.items():
+            half = p.nm(gap) // 2
+            for net, region in self.found[layer_name].items():
+                merged = region.merged()
+                extra = merged.sized(half, half, 2).sized(-half, -half, 2) - merged
+                if not extra.is_empty():
+                    self.top.shapes(p.layer(self.top, layer_name)).insert(extra)
+                    region.insert(extra)
+
+    def check(self, spacing):
+        """Refuse two nets whose shapes on one layer touch or come closer than its spacing."""
+        for layer_name, gap in spacing.items():
+            nets = sorted(self.found[layer_name])
+            merged = {net: self.found[layer_name][net].merged() for net in nets}
+            for i, net in enumerate(nets):
+                grown = merged[net].sized(p.nm(gap) - 1)
+                for other in nets[i + 1:]:
+                    clash = grown & merged[other]
+                    if not clash.is_empty():
+                        where = clash.bbox()
+                        raise PlanError(f"{layer_name}: {net} and {other} come closer than {gap} um near "
+                                        f"({where.center().x / 1000:.2f}, {where.center().y / 1000:.2f})")
+
+
+def channels_of(strips, tracks, levels):
+    """Gather each channel's pads in core coordinates."""
     found = []
-    for item in items:
-        metal = db.DBox()
-        for name in ("met1", "met2"):
-            metal += item.cell.dbbox_per_layer(p.layer(item.cell, name))
-        low, high = (metal.bottom, metal.top) if kind == "n" else (-metal.top, -metal.bottom)
-        outline = (item.outline.bottom, item.outline.top) if kind == "n" and item.kind == "device" else None
-        found.append(Profile(item.x + item.outline.left, item.x + item.outline.right, (low, high), outline))
-    if kind == "p":
-        well = well_box(items)
-        found.append(Profile(well.left, well.right, None, (-well.top, -well.bottom)))
-    bulk = items[0].bulk
-    rail = (bulk.bottom, bulk.top) if kind == "n" else (-bulk.top, -bulk.bottom)
-    found.append(Profile(-1e9, 1e9, rail))
+    for index, ((lower, upper), ys) in enumerate(zip(strips, tracks)):
+        channel = Channel(index, ys, levels[index])
+        for row in (lower, upper):
+            for item in row.items:
+                for net, x, y in item.pads:
+                    channel.pads.append((net, snap(item.x + x), snap(row.y + row.sign() * y), row))
+        found.append(channel)
     return found
 
 
-def reach_of(shapes, low, high, side):
-    """The highest metal top (side +1) or lowest metal bottom (side -1) of shapes within [low, high] in x."""
-    found = [shape.metal[1] if side > 0 else -shape.metal[0] for shape in shapes
-             if shape.metal and shape.left < high + CLEAR and low - CLEAR < shape.right]
-    return side * max(found)
+def assign_levels(channel, strapped):
+    """Put each net of a channel on a track level, as few levels as the stubs allow; return the levels.
 
-
-def floor(shapes, channel):
-    """The lower row's metal top under an x span, for a channel between two rows; None for the outer ones."""
-    if not 0 < channel < len(shapes):
-        return None
-    return lambda low, high: reach_of(shapes[channel - 1], low, high, 1)
-
-
-def stack(rows, extents, routes):
-    """Place rows and channels from the bottom, each level as low as the rows beneath its segments allow."""
-    heights = {channel: (2 * EDGE + sum(route.gaps)) if route.levels else 0.0 for channel, route in routes.items()}
-    shapes = [profiles(kind, items) for kind, items in rows]
-    origins, level_ys = [snap(heights[0] - extents[0][0].bottom)], {}
-    for index in range(1, len(rows)):
-        base, route = origins[-1], routes[index]
-        gap = ROW_GAP[(rows[index - 1][0], rows[index][0])]
-
-        # Raise each level over the lower row's metal beneath its segments
-        ys, needs = [], []
-        for level in range(route.levels):
-            segments = [segment for segment in route.segments if segment.level == level]
-            need = max(base + reach_of(shapes[index - 1], *segment.reach, 1) + EDGE for segment in segments)
-            ys.append(snap(need if level == 0 else max(ys[-1] + route.gaps[level - 1], need)))
-            needs += [ys[-1] + EDGE - reach_of(shapes[index], *segment.reach, -1) for segment in segments]
-        if ys:
-            level_ys[index] = ys
-
-        # Lift the upper row clear of the levels, and its items clear of the lower row's
-        for lower in shapes[index - 1]:
-            for upper in shapes[index]:
-                if lower.metal and upper.metal and lower.left < upper.right + CLEAR and upper.left < lower.right + CLEAR:
-                    needs.append(base + lower.metal[1] + CLEAR - upper.metal[0])
-                if lower.outline and upper.outline and lower.left < upper.right + gap and upper.left < lower.right + gap:
-                    needs.append(base + lower.outline[1] + gap - upper.outline[0])
-        origins.append(snap(max(needs)))
-
-    # Stack the outer channels flat against their rows
-    for channel, row, side in ((0, 0, -1), (len(rows), len(rows) - 1, 1)):
-        route = routes[channel]
-        if route.levels:
-            edge = origins[row] + (extents[row][0].bottom - heights[channel] if side < 0 else extents[row][0].top)
-            level_ys[channel] = [snap(edge + EDGE + sum(route.gaps[:level])) for level in range(route.levels)]
-    return origins, level_ys
-
-
-def via_y(kind, origin, terminal):
-    """Global y of a terminal's via."""
-    return snap(origin + (terminal.y if kind == "n" else -terminal.y))
-
-
-def cap_boxes(rows, origins):
-    """Each MIM's capm box, met3 bottom plate box and contact centres, from its plate contact slots."""
-    ends, sizes = defaultdict(dict), {}
-    for index, (kind, items) in enumerate(rows):
-        for item in items:
-            if item.kind == "plate":
-                ends[item.cap][item.plate] = db.DPoint(snap(item.x + SLOT / 2), snap(origins[index] + item.pad_y))
-                sizes[item.cap] = item.size
-    caps = {}
-    for cap, contact in ends.items():
-        width, length = sizes[cap]
-        bottom, top = contact["bottom"], contact["top"]
-        left = snap(bottom.x + 0.44)
-        low = snap((bottom.y + top.y) / 2 - length / 2)
-        capm = db.DBox(left, low, snap(left + width), snap(low + length))
-        plate = db.DBox(capm.left - 0.74, capm.bottom - 0.14, capm.right + 0.14, capm.top + 0.14)
-        if not (capm.bottom + 0.25 <= top.y <= capm.top - 0.25 and plate.bottom + 0.245 <= bottom.y <= plate.top - 0.245):
-            raise PlanError(f"{cap}: its plate contacts are too far apart in y for a {length} um cap")
-        need = snap(capm.right + MIM_KEEP + 0.3)
-        if top.x < need:
-            raise Blocked(f"{cap}.top", f"{cap}.top sits at x = {top.x} but must lie right of x = {need}")
-        caps[cap] = (capm, plate, top, bottom)
-
-    # Keep each MIM's met3 clear of the other MIMs
-    for cap, (capm, plate, top, _) in caps.items():
-        pad = db.DBox(top.x - 0.245, top.y - 0.245, top.x + 0.245, top.y + 0.245)
-        for other, (other_capm, other_plate, _, _) in caps.items():
-            if other == cap:
+    Two nets share a level when their tracks clear each other. A stub from the lower row within 0.4 um of
+    a stub from the upper row must end two levels below it, and so must a stub beside a line's landing on
+    the side that it comes from; a landing is 0.37 um wide, so it needs 0.455 um to a stub that passes it.
+    """
+    pads = defaultdict(list)
+    for net, x, _, row in channel.pads:
+        pads[net].append((x, row.face == "up"))
+    xs = {net: [x for x, _ in found] for net, found in pads.items()}
+    for net, found in channel.points.items():
+        xs.setdefault(net, []).extend(found)
+    trees = {tree[0] for tree in TREES}
+    served = {net for net, _ in channel.served}
+    nets = [net for net in xs if net not in trees and not (len(xs[net]) < 2 and (net in strapped or net in served))]
+    span = {net: (min(xs[net]), max(xs[net])) for net in nets}
+    below = set()
+    for a in nets:
+        for b in nets:
+            if a == b:
                 continue
-            if plate.enlarged(MIM_GAP, MIM_GAP).overlaps(other_plate) or pad.enlarged(MIM_KEEP, MIM_KEEP).overlaps(
-                    other_capm) or pad.enlarged(PLATE_KEEP, PLATE_KEEP).overlaps(other_plate):
-                mover = cap if capm.left >= other_capm.left else other
-                raise Blocked(f"{mover}.bottom", f"{cap} and {other} sit closer than the MIM spacing rules allow")
-    return caps
+            for x1, up1 in pads.get(a, []):
+                for x2, up2 in pads.get(b, []):
+                    if up1 and not up2 and abs(x1 - x2) < TRACK_PITCH - 0.001:
+                        below.add((a, b))
+            for x1 in channel.points.get(a, []):
+                for x2, up2 in pads.get(b, []):
+                    if abs(x1 - x2) < LAND_HALF + STUB_HALF + SPACE:
+                        below.add((b, a) if up2 else (a, b))
 
-
-def cap_clashes(caps, trunks, routes, level_ys):
-    """Bans for trunks whose met3 comes within the MIM spacing rules of a cap, from their drawn y span."""
-    zones = []
-    for capm, plate, top, _ in caps.values():
-        zones.append(capm.enlarged(MIM_KEEP, MIM_KEEP) + plate.enlarged(PLATE_KEEP, PLATE_KEEP))
-        zones.append(db.DBox(top.x, top.y, top.x, top.y).enlarged(0.245 + TRUNK_SPACE, 0.245 + TRUNK_SPACE))
-    found = []
-    for trunk in trunks:
-        ys = [level_ys[channel][routes[channel].touches[id(trunk.landings[channel])][0]] for channel in trunk.channels]
-        low = -1e9 if trunk.low < 0 else min(ys) - TRUNK_HALF
-        high = 1e9 if trunk.high > 2 * len(routes) else max(ys) + TRUNK_HALF
-        for zone in zones:
-            if zone.left < trunk.x + TRUNK_HALF and trunk.x - TRUNK_HALF < zone.right and zone.bottom < high \
-                    and low < zone.top:
-                found.append((trunk.net, snap(zone.left - TRUNK_HALF), snap(zone.right + TRUNK_HALF),
-                              trunk.low, trunk.high))
-    return found
-
-
-def route(rows, extents):
-    """Route the channels and trunks, moving trunks that stray near a MIM or knot a channel; return the Plan."""
-    right = max(item.x + item.outline.right for _, items in rows for item in items)
-    choose_ways(rows)
-    banned = []
-    for _ in range(40):
-        pins = collect_pins(rows, [])
-        trunks = plan_trunks(rows, pins, banned, right)
-        pins = collect_pins(rows, trunks)
-        check_rail_drops(rows, pins)
-        shapes = [profiles(kind, items) for kind, items in rows]
-        try:
-            routes = {channel: route_channel(channel, pins[channel], floor(shapes, channel))
-                      for channel in range(len(rows) + 1)}
-        except Knot as knot:
-            stubs = [pin for pin in pins[knot.channel] if pin.side != "landing"]
-            try:
-                route_channel(knot.channel, stubs, floor(shapes, knot.channel))
-            except Knot as tight:
-                raise Blocked(knotted_item(tight, stubs, rows), str(tight))
-            found = knotted_landings(knot, pins[knot.channel], trunks)
-            if not found or set(found) <= set(banned):
-                raise
-            banned = sorted(set(banned) | set(found), key=str)
+    # Keep a stub or landing clear of a pad that meets no track: off the level next to that pad's row
+    near_top, near_bottom = set(), set()
+    for other, found in pads.items():
+        if other in nets:
             continue
-        origins, level_ys = stack(rows, extents, routes)
-        caps = cap_boxes(rows, origins)
-        found = cap_clashes(caps, trunks, routes, level_ys)
-        if not found:
-            return Plan(origins, routes, level_ys, trunks, caps)
-        banned = sorted(set(banned) | set(found), key=str)
-    raise PlanError("the trunks do not settle clear of the MIMs and of each other")
+        for x2, up2 in found:
+            for net in nets:
+                reach = [(x1, TRACK_PITCH - 0.001) for x1, up1 in pads.get(net, []) if up1 != up2]
+                reach += [(x1, LAND_HALF + STUB_HALF + SPACE) for x1 in channel.points.get(net, [])]
+                if any(abs(x1 - x2) < gap for x1, gap in reach):
+                    (near_top if not up2 else near_bottom).add(net)
+
+    def clash(a, b):
+        """Whether two tracks on one level would come too close."""
+        return not (span[a][1] + 2 * TRACK_END + SPACE <= span[b][0] or span[b][1] + 2 * TRACK_END + SPACE <= span[a][0])
+
+    order = sorted(nets, key=lambda net: (span[net][0] - span[net][1], net))
+    for count in range(1, MAX_LEVELS + 1):
+        found = {}
+
+        def fits(net, level):
+            if (net in near_top and level > count - 2) or (net in near_bottom and level < 1):
+                return False
+            for other, other_level in found.items():
+                if other_level == level and clash(net, other):
+                    return False
+                if (other, net) in below and level < other_level + 2:
+                    return False
+                if (net, other) in below and other_level < level + 2:
+                    return False
+            return True
+
+        def place(index):
+            if index == len(order):
+                return True
+            for level in range(count):
+                if fits(order[index], level):
+                    found[order[index]] = level
+                    if place(index + 1):
+                        return True
+                    del found[order[index]]
+            return False
+
+        if place(0):
+            return [[net for net in sorted(nets, key=lambda net: span[net][0]) if found[net] == level] for level in range(count)]
+    raise PlanError(f"channel {STRIPS[channel.index]['name']}: its stubs need more than {MAX_LEVELS} track levels")
 
 
-def ring_box(rows, extents, origins, level_ys):
-    """The guard ring's inner box, clear of wells and implants and, more closely, of routing; and the VDD riser x."""
-    devices, metal = db.DBox(), db.DBox()
-    for index, (kind, items) in enumerate(rows):
-        row_metal, outline = extents[index]
-        left = min(item.x + item.outline.left for item in items)
-        right = max(item.x + item.outline.right for item in items)
-        devices += db.DBox(left, origins[index] + outline.bottom, right, origins[index] + outline.top)
-        metal += db.DBox(left, origins[index] + row_metal.bottom, right, origins[index] + row_metal.top)
-    for ys in level_ys.values():
-        metal += db.DBox(devices.left, ys[0] - STUB_END, devices.right, ys[-1] + STUB_END)
-    vdd_x = snap(devices.right + 0.2)
-    metal += db.DBox(vdd_x - 0.16, metal.bottom, vdd_x + 0.16, metal.top)
-    inner = devices.enlarged(RING_MARGIN, RING_MARGIN) + metal.enlarged(METAL_MARGIN, METAL_MARGIN)
-    return db.DBox(snap(inner.left), snap(inner.bottom), snap(inner.right), snap(inner.top)), vdd_x
+def record_pads(shapes, channels):
+    """Enter every pad's met2 under its net, so that the clearance check sees the rows' pads too."""
+    for channel in channels:
+        for net, x, y, _ in channel.pads:
+            shapes.found["met2"][net].insert(db.Box(p.nm(x - 0.13), p.nm(y - 0.16), p.nm(x + 0.13), p.nm(y + 0.16)))
 
 
-def draw(top, rows, extents, plan):
-    """Place the row cells and draw rails, stubs, tracks, trunks, MIMs, the VDD riser, the ring and labels."""
-    count = len(rows)
-    origins, routes, level_ys = plan.origins, plan.routes, plan.level_ys
+def line_x(spec, channels):
+    """The x of a line: a number, or ("pad", net, strip, nth pad from the left, offset)."""
+    if isinstance(spec, (int, float)):
+        return snap(spec)
+    _, net, index, nth, offset = spec
+    xs = sorted(x for one, x, _, _ in channels[index].pads if one == net)
+    if not xs:
+        raise PlanError(f"no pad of {net} in channel {STRIPS[index]['name']} to place its line by")
+    return snap(xs[nth] + offset)
 
-    def levels(channel, pin):
-        """The ys of the track levels a pin meets."""
-        return [level_ys[channel][level] for level in routes[channel].touches[id(pin)]]
 
-    # Place the row cells
-    for index, (kind, items) in enumerate(rows):
-        mirror = db.Trans.M0 if kind == "p" else db.Trans.R0
-        for item in items:
-            top.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(mirror, p.nm(item.x), p.nm(origins[index]))))
+def landing(shapes, net, x, y):
+    """Stack via1 and via2 from a met1 track at (x, y) up to met3."""
+    shapes.via("via", net, x, y)
+    shapes.box("met2", net, x - LAND_HALF, y - LAND_HALF, x + LAND_HALF, y + LAND_HALF)
+    shapes.via("via2", net, x, y)
+    shapes.box("met3", net, x - LAND_HALF, y - LAND_HALF, x + LAND_HALF, y + LAND_HALF)
 
-    # Draw the ring
-    inner, vdd_x = ring_box(rows, extents, origins, level_ys)
-    ring = p.guard_ring(top, inner, hv=True)
-    outer = inner.enlarged(0.29, 0.29)
 
-    # Fill the p rows' wells
-    for index, (kind, items) in enumerate(rows):
-        if kind == "p":
-            well = well_box(items).transformed(db.DTrans(db.DTrans.M0)).moved(0, origins[index])
-            for name in ("nwell", "hvi"):
-                p.rect(top, name, snap(well.left), snap(well.bottom), snap(well.right), snap(well.top))
+def contact_stack(shapes, net, x, y, upper):
+    """Stack vias from a met1 track at (x, y) up to met3 or met4, each pad only as large as its rules ask."""
+    landing(shapes, net, x, y)
+    shapes.box("met3", net, x - 0.245, y - 0.245, x + 0.245, y + 0.245)
+    if upper == "met4":
+        shapes.via("via3", net, x, y)
+        shapes.box("met4", net, x - 0.245, y - 0.245, x + 0.245, y + 0.245)
 
-    # Draw the rails: n rails reach the ring, p rails the VDD riser
-    vdd_rails = []
-    for index, (kind, items) in enumerate(rows):
-        bulk = items[0].bulk
-        low, high = (bulk.bottom, bulk.top) if kind == "n" else (-bulk.top, -bulk.bottom)
-        y0, y1 = snap(origins[index] + low), snap(origins[index] + high)
-        if kind == "n":
-            p.rect(top, "met1", snap(inner.left - 0.145), y0, snap(inner.right + 0.145), y1)
-        else:
-            first = next(item for item in items if item.kind == "device")
-            p.rect(top, "met1", snap(first.x + first.bulk.left), y0, snap(vdd_x + 0.16), y1)
-            vdd_rails.append(snap((y0 + y1) / 2))
-            via1(top, vdd_x, vdd_rails[-1], wide=True)
-    p.rect(top, "met2", snap(vdd_x - 0.13), snap(min(vdd_rails) - 0.13), snap(vdd_x + 0.13), snap(outer.top))
-    p.label_pin(top, "met2", vdd_x, snap(outer.top - 0.15), "VDD")
-    p.label_pin(top, "met1", ring["bulk"].x, ring["bulk"].y, "VSS")
 
-    # Draw stubs from terminals to their tracks, and drops across a channel to the far rail
-    stubs, vias = defaultdict(list), defaultdict(list)
-    for index, (kind, items) in enumerate(rows):
-        for item in items:
-            for terminal in item.terminals:
-                x = terminal_x(item, terminal)
-                y = via_y(kind, origins[index], terminal)
-                if terminal.way == "rail":
-                    other_kind, other_items = rows[terminal.across]
-                    bulk = other_items[0].bulk
-                    if other_kind == "p":
-                        target = snap(origins[terminal.across] - bulk.bottom - 0.1)
-                    else:
-                        target = snap(origins[terminal.across] + bulk.bottom + 0.1)
-                    via1(top, x, target, wide=True)
-                    reach = 0.0
-                else:
-                    ys = levels(terminal.channel, terminal.pin)
-                    for level_y in ys:
-                        if all(abs(x - other) >= 0.32 for other in vias[level_y]):
-                            p.rect(top, "via", snap(x - 0.075), snap(level_y - 0.075), snap(x + 0.075),
-                                   snap(level_y + 0.075))
-                            vias[level_y].append(x)
-                    target = min(ys) if min(ys) < y else max(ys)
-                    reach = STUB_END
-                low = snap(min(y, target) - (reach if target < y else 0))
-                high = snap(max(y, target) + (reach if target > y else 0))
-                p.rect(top, "met2", snap(x - STUB_HALF), low, snap(x + STUB_HALF), high)
-                stubs[terminal.net].append((x, low, high))
+def draw_channels(shapes, channels, strapped):
+    """Draw each net's track and the met2 stubs from its pads; a strapped pad alone needs no track."""
+    for channel in channels:
+        nets = defaultdict(list)
+        for net, x, _, _ in channel.pads:
+            nets[net].append(x)
+        for net, xs in channel.points.items():
+            nets[net] += xs
+        spans = {}
+        for net, xs in nets.items():
+            if net in [tree[0] for tree in TREES]:
+                continue
+            if len(xs) < 2 and (net in strapped or any(one == net for one, _ in channel.served)):
+                continue
+            y = channel.level_y(net)
+            if len(xs) < 2:
+                raise PlanError(f"{net} meets channel {STRIPS[channel.index]['name']} once and goes nowhere")
+            spans[net] = (min(xs), max(xs))
+            shapes.box("met1", net, min(xs) - TRACK_END, y - TRACK_HALF, max(xs) + TRACK_END, y + TRACK_HALF)
 
-    # Fill between stubs of one net that run closer than the met2 spacing
-    for net, found in stubs.items():
-        for i, (x1, low1, high1) in enumerate(found):
-            for x2, low2, high2 in found[i + 1:]:
-                low, high = max(low1, low2), min(high1, high2)
-                if 0 < abs(x1 - x2) < 2 * STUB_HALF + SPACE and low < high:
-                    p.rect(top, "met2", snap(min(x1, x2) - STUB_HALF), low, snap(max(x1, x2) + STUB_HALF), high)
+        # Refuse two nets on one level whose spans meet
+        for level, level_nets in enumerate(channel.levels):
+            used = sorted((spans[net], net) for net in level_nets if net in spans)
+            for (first, name), (second, other) in zip(used, used[1:]):
+                if second[0] - first[1] < 2 * TRACK_END + SPACE:
+                    raise PlanError(f"channel {STRIPS[channel.index]['name']} level {level}: {name} and {other} overlap")
+            unused = [net for net in level_nets if net not in spans]
+            if unused:
+                raise PlanError(f"channel {STRIPS[channel.index]['name']} lists {unused}, which meet it nowhere")
 
-    # Draw the tracks
-    for channel, route_found in routes.items():
-        for segment in route_found.segments:
-            y = level_ys[channel][segment.level]
-            p.rect(top, "met1", snap(segment.low - TRACK_END), snap(y - TRACK_HALF), snap(segment.high + TRACK_END),
-                   snap(y + TRACK_HALF))
+        # Drop a stub from each pad to its track
+        for net, x, y, _ in channel.pads:
+            if net not in spans:
+                continue
+            track = channel.level_y(net)
+            low, high = sorted((y, track))
+            shapes.box("met2", net, x - STUB_HALF, low - 0.16, x + STUB_HALF, high + 0.16)
+            shapes.via("via", net, x, track)
 
-    # Draw the trunks with their landings, and lead ports out through the ring
-    for trunk in plan.trunks:
-        ys = [levels(channel, trunk.landings[channel])[0] for channel in trunk.channels]
+
+# Lines on met3 between channels and out to the edge: net, strips it lands in, edge it leaves by, and x.
+# The x is a number or ("pad", net, strip, nth pad from the left, offset), so that a line follows its pads.
+LINES = [
+    ("FRST", 0.735, [(0, "pad"), (2, "pad")], "top"),
+    ("VB1", ("pad", "VB1", 0, 0, 0), [(0, "pad")], "top"),
+    ("VBR", ("pad", "VBR", 1, 0, 0), [(1, "pad")], "top"),
+    ("CMP", ("pad", "CMP", 2, 0, 0), [(0, "track"), (2, "pad")], None),
+    ("vbn", ("pad", "vbn", 1, -1, 0), [(1, "pad"), (2, "track")], None),
+    ("D2B", ("pad", "D2B", 3, -1, 0), [(2, "track"), (3, "pad")], None),
+    ("D1B", ("pad", "D1B", 3, -1, 0), [(2, "track"), (3, "pad")], None),
+    ("IN", 16.3, [(0, "track"), (1, "track")], "bottom"),
+    ("SPIKE", ("pad", "SPIKE", 3, 0, 0), [(1, "track"), (2, "track"), (3, "pad")], "top"),
+]
+
+# Bias nets joined by met4: each pad lands through its own row, and a branch runs to the spine
+TREES = [
+    ("VB3", 0.25, "top"),
+]
+
+# MIM capacitors: the strip whose channel takes the top plate's contact, the side of the bottom plate's
+# contact strip, where the bottom plate goes (a strip's track, or the ring) and where the cap sits. Cint
+# and Creset stack in a column right of the analog strips; the ramp caps sit in the top row's free ends,
+# over the ramp channel's lower tracks only.
+CAPS = [
+    ("XCINT", 0, "left", 0, "column", "left"),
+    ("XCRES", 1, "right", "ring", "column", "left"),
+    ("XC1", 3, "left", "ring", "top left", "right"),
+    ("XC2", 3, "right", "ring", "top right", "right"),
+]
+
+
+def draw_mim(shapes, capm, side, top_net, bottom_net):
+    """Draw a MIM with its met3 plate, contact strip on one side, via3 array and met4 top; return the strip box."""
+    strip = 0.6
+    margin = 0.14
+    left = capm.left - margin - (strip if side == "left" else 0)
+    right = capm.right + margin + (strip if side == "right" else 0)
+    p.rect(shapes.top, "capm", capm.left, capm.bottom, capm.right, capm.top)
+    shapes.box("met3", bottom_net, left, capm.bottom - margin, right, capm.top + margin)
+    xs = p._cuts(p.nm(capm.left) + 140, p.nm(capm.right) - 140, 200, 200)
+    ys = p._cuts(p.nm(capm.bottom) + 140, p.nm(capm.top) - 140, 200, 200)
+    for x in xs:
         for y in ys:
-            p.rect(top, "via", snap(trunk.x - 0.075), snap(y - 0.075), snap(trunk.x + 0.075), snap(y + 0.075))
-            p.rect(top, "via2", snap(trunk.x - 0.1), snap(y - 0.1), snap(trunk.x + 0.1), snap(y + 0.1))
-            p.rect(top, "met2", snap(trunk.x - LAND_HALF), snap(y - LAND_END), snap(trunk.x + LAND_HALF),
-                   snap(y + LAND_END))
-        low = outer.bottom if trunk.low < 0 else min(ys) - TRUNK_HALF
-        high = outer.top if trunk.high > 2 * count else max(ys) + TRUNK_HALF
-        p.rect(top, "met3", snap(trunk.x - TRUNK_HALF), snap(low), snap(trunk.x + TRUNK_HALF), snap(high))
-        if trunk.low < 0 or trunk.high > 2 * count:
-            p.label_pin(top, "met3", trunk.x, snap(low + 0.15 if trunk.low < 0 else high - 0.15), trunk.net)
-    missing = [net for net in PORTS if net not in RAILS.values()
-               and not any(trunk.net == net and (trunk.low < 0 or trunk.high > 2 * count) for trunk in plan.trunks)]
-    if missing:
-        raise PlanError(f"ports {missing} reach no pin")
-
-    # Draw the MIMs and strap each top plate to its contact on met4
-    for capm, _, contact, _ in plan.caps.values():
-        p.mim_cap(top, capm.left, capm.bottom, capm.width(), capm.height())
-        p.rect(top, "met4", snap(capm.center().x), snap(contact.y - 0.25), snap(contact.x + 0.245), snap(contact.y + 0.25))
+            p.rect(shapes.top, "via3", x / 1000, y / 1000, (x + 200) / 1000, (y + 200) / 1000)
+    shapes.box("met4", top_net, capm.left, capm.bottom, capm.right, capm.top)
+    if side == "left":
+        return db.DBox(left, capm.bottom - margin, capm.left - margin, capm.top + margin)
+    return db.DBox(capm.right + margin, capm.bottom - margin, right, capm.top + margin)
 
 
-def build(layout, plan=None):
+def place_caps(elements, strips, channels):
+    """Place the MIMs; return (name, capm box, strip side, top net, bottom net, contact strip, bottom target)."""
+    placed = []
+    floor = None
+    for name, index, side, bottom, where, toward in CAPS:
+        element = elements[name]
+        top_net, bottom_net = element.nets
+        if where == "column":
+            rows = [row for pair in strips[:2] for row in pair]
+            left = snap(max(row.right() for row in rows) + RING_MARGIN + (0.74 if side == "left" else 0.14))
+            if floor is None and bottom != "ring":
+                floor = snap(channels[bottom].level_y(bottom_net) - element.l / 2)
+            elif floor is None:
+                floor = snap(min(row.outline()[0] for row in rows) + 0.5)
+            capm = db.DBox(left, floor, snap(left + element.w), snap(floor + element.l))
+            floor = snap(capm.top + CAP_GAP)
+        else:
+            row = strips[-1][1]
+            items = [item for item in row.items]
+            top = snap(row.outline()[1] + 0.3)
+            if where == "top left":
+                right = snap(min(item.x + item.outline.left for item in items) - 0.1)
+                left = snap(right - element.w)
+            else:
+                left = snap(max(item.x + item.outline.right for item in items) + 0.1)
+            capm = db.DBox(left, snap(top - element.l), snap(left + element.w), top)
+        placed.append((name, capm, side, top_net, bottom_net, index, bottom, toward))
+    return placed
+
+
+def draw_caps(shapes, placed, channels, inner):
+    """Draw the MIMs with their plate contacts."""
+    for name, capm, side, top_net, bottom_net, index, bottom, toward in placed:
+        strip = draw_mim(shapes, capm, side, top_net, bottom_net)
+        track = channels[index].level_y(top_net)
+
+        # Contact the top plate through a stack a capm.11 keep away from every cap, on its net's track
+        x = snap(capm.right + CAP_KEEP + 0.3) if toward == "right" else snap(capm.left - CAP_KEEP - 0.3)
+        channels[index].points[top_net].append(x)
+        contact_stack(shapes, top_net, x, track, "met4")
+        y = snap(min(max(track, capm.bottom + 0.25), capm.top - 0.25))
+        shapes.box("met4", top_net, x - 0.25, min(y, track) - 0.25, x + 0.25, max(y, track) + 0.25)
+        shapes.box("met4", top_net, x, y - 0.25, capm.center().x, y + 0.25)
+
+        # Contact the bottom plate on its strip, to a track or to the nearest side of the ring
+        strip_x = snap(strip.center().x)
+        if bottom == "ring":
+            y = snap(capm.center().y)
+            contact_stack(shapes, bottom_net, strip_x, y, "met3")
+            shapes.box("met1", bottom_net, strip_x - 0.2, y - 0.2, strip_x + 0.2, y + 0.2)
+            if capm.top > inner.top - 1.5:
+                shapes.box("met1", bottom_net, strip_x - 0.2, y, strip_x + 0.2, inner.top + 0.145)
+            elif side == "right":
+                shapes.box("met1", bottom_net, strip_x, y - 0.2, inner.right + 0.145, y + 0.2)
+            else:
+                shapes.box("met1", bottom_net, inner.left - 0.145, y - 0.2, strip_x, y + 0.2)
+        else:
+            y = channels[bottom].level_y(bottom_net)
+            if not strip.bottom + 0.3 <= y <= strip.top - 0.3:
+                raise PlanError(f"{name}: its contact strip does not reach the {bottom_net} track at y = {y}")
+            channels[bottom].points[bottom_net].append(strip_x)
+            contact_stack(shapes, bottom_net, strip_x, y, "met3")
+
+
+def draw_straps(shapes, strips):
+    """Join each aligned pad to the pad below it with a met2 strap through both rows."""
+    rows = [row for pair in strips for row in pair]
+    for lower, upper in zip(rows, rows[1:]):
+        for item in upper.items:
+            if not item.align:
+                continue
+            own = min(x for one, x, _ in item.pads if one == item.align)
+            x = snap(item.x + own)
+            y_up = min(snap(upper.y + upper.sign() * y) for one, px, y in item.pads if one == item.align and px == own)
+            found = [snap(lower.y + lower.sign() * y) for other in lower.items for one, px, y in other.pads
+                     if one == item.align and abs(other.x + px - x) < 1e-6]
+            if not found:
+                raise PlanError(f"{item.name}: its {item.align} pad lost its partner below")
+            low, high = sorted((y_up, found[0]))
+            shapes.box("met2", item.align, x - STUB_HALF, low - 0.16, x + STUB_HALF, high + 0.16)
+
+
+def interior_landing(shapes, channel, net, x, upper="met3"):
+    """Land a line on a pad of net at x by a met2 stub into the pad's own row and a via2 there; return its y."""
+    found = [(y, row) for one, px, y, row in channel.pads if one == net and abs(px - x) < 1e-6]
+    if not found:
+        raise PlanError(f"no pad of {net} at x = {x} in strip {STRIPS[channel.index]['name']} to land on")
+    y, row = found[0]
+    via = snap(y - INTERIOR if row.face == "up" else y + INTERIOR)
+    shapes.box("met2", net, x - STUB_HALF, min(y, via) - 0.16, x + STUB_HALF, max(y, via) + 0.16)
+    shapes.box("met2", net, x - 0.14, via - LAND_HALF, x + 0.14, via + LAND_HALF)
+    shapes.via("via2", net, x, via)
+    shapes.box("met3", net, x - LAND_HALF, via - LAND_HALF, x + LAND_HALF, via + LAND_HALF)
+    if upper == "met4":
+        shapes.box("met3", net, x - 0.245, via - 0.245, x + 0.245, via + 0.245)
+        shapes.via("via3", net, x, via)
+        shapes.box("met4", net, x - 0.2, via - 0.2, x + 0.2, via + 0.2)
+    channel.served.add((net, x))
+    return via
+
+
+def draw_lines(shapes, channels, outer):
+    """Draw the met3 lines with their landings and the met4 trees; return the port pins as (net, layer, x, y)."""
+    pins = []
+    for net, spec, landings, edge in LINES:
+        x = line_x(spec, channels)
+        ys = []
+        for index, how in landings:
+            if how == "pad":
+                ys.append(interior_landing(shapes, channels[index], net, x))
+            else:
+                y = channels[index].level_y(net)
+                channels[index].points[net].append(x)
+                landing(shapes, net, x, y)
+                ys.append(y)
+        low, high = min(ys) - LAND_HALF, max(ys) + LAND_HALF
+        if edge == "top":
+            high = outer.top
+        elif edge == "bottom":
+            low = outer.bottom
+        shapes.box("met3", net, x - LINE_HALF, low, x + LINE_HALF, high)
+        if edge:
+            pins.append((net, "met3", x, snap(high - 0.17 if edge == "top" else low + 0.17)))
+
+    # Join every pad of a tree's net to one met4 spine, branch by branch
+    for net, spine, edge in TREES:
+        spine_x = line_x(spine, channels)
+        ys = []
+        for channel in channels:
+            for x in sorted({px for one, px, _, _ in channel.pads if one == net}):
+                y = interior_landing(shapes, channel, net, x, "met4")
+                shapes.box("met4", net, min(x, spine_x) - TREE_HALF, y - TREE_HALF, max(x, spine_x) + TREE_HALF, y + TREE_HALF)
+                ys.append(y)
+        high = outer.top if edge == "top" else max(ys) + TREE_HALF
+        shapes.box("met4", net, spine_x - TREE_HALF, min(ys) - TREE_HALF, spine_x + TREE_HALF, high)
+        pins.append((net, "met4", spine_x, snap(high - 0.17)))
+    return pins
+
+
+def fill_wells(top, strips):
+    """Draw one n-well and thick-oxide box over each p row, since HV wells closer than 2 um must merge."""
+    for pair in strips:
+        for row in pair:
+            if row.kind != "p":
+                continue
+            box = db.DBox()
+            for item in row.items:
+                low, high = row.span(item.outline)
+                box += db.DBox(item.x + item.outline.left, low, item.x + item.outline.right, high)
+            for name in ("nwell", "hvi"):
+                p.rect(top, name, snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
+
+
+def fill_seams(top, strips):
+    """Fill the tap implant across the seam of two rows placed back to back, whose implants end 0.12 um apart."""
+    rows = [row for pair in strips for row in pair]
+    for lower, upper in zip(rows, rows[1:]):
+        if lower.kind != upper.kind or lower.face == upper.face:
+            continue
+        implant = "psdm" if lower.kind == "n" else "nsdm"
+        low = lower.span(lower.items[0].bulk)[1]
+        high = upper.span(upper.items[0].bulk)[0]
+        left = min(lower.left(), upper.left())
+        right = max(lower.right(), upper.right())
+        p.rect(top, implant, snap(left), snap(low), snap(right), snap(high))
+
+
+def draw_rails(shapes, strips, channels, inner, riser_x):
+    """Draw the VSS rails out to the ring and the VDD rails to the riser; return the riser's lowest y."""
+    lowest = None
+    for pair in strips:
+        for row in pair:
+            low, high = row.span(row.items[0].bulk)
+            left = min(item.x + item.bulk.left for item in row.items)
+            right = max(item.x + item.bulk.right for item in row.items)
+            if row.kind == "n" and row is strips[-1][1]:
+                shapes.box("met1", "VSS", left, low, right, high)
+                for x in (left + 0.3, right - 0.3):
+                    shapes.box("met1", "VSS", x - 0.2, high, x + 0.2, inner.top + 0.145)
+            elif row.kind == "n":
+                shapes.box("met1", "VSS", inner.left - 0.145, low, right, high)
+            else:
+                y = snap((low + high) / 2)
+                shapes.box("met1", "VDD", riser_x - RISER_HALF, low, right, high)
+                shapes.box("met1", "VDD", riser_x - 0.16, y - 0.13, riser_x + 0.16, y + 0.13)
+                shapes.via("via", "VDD", riser_x, y)
+                lowest = y if lowest is None else min(lowest, y)
+    for channel in channels:
+        if any(net == "VDD" for net, *_ in channel.pads):
+            y = channel.level_y("VDD")
+            channel.points["VDD"].append(riser_x)
+            shapes.via("via", "VDD", riser_x, y)
+    return lowest
+
+
+def build(layout):
     """Draw pdm_core as a flat cell of layout and return it."""
     print(f"reading {NETLIST.relative_to(ROOT) if NETLIST.is_relative_to(ROOT) else NETLIST}")
     ports, elements = read_netlist(NETLIST, CELL)
@@ -1055,37 +887,94 @@ def build(layout, plan=None):
         raise PlanError(f"{CELL} has ports {ports}, expected {PORTS}")
     transistors = sum(1 for element in elements.values() if element.kind != "mim")
     print(f"{transistors} transistors and {len(elements) - transistors} MIM capacitors")
-    specs = expand_plan(elements, plan or ROWS)
 
-    # Draw the devices once
+    # Find the track levels from a trial drawing with one level a net, then draw for real
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    trial = draw(scratch, elements, None)
+    levels = [assign_levels(channel, trial[1]) for channel in trial[0]]
+    return draw(layout, elements, levels)[2]
+
+
+def draw(layout, elements, levels):
+    """Draw the core with the given track levels, or with one level a net for a trial; return the channels,
+    the strapped nets and the cell."""
     top = layout.create_cell(CELL)
-    drawn = draw_items(layout, specs)
+    shapes = Shapes(top)
+    strips = build_rows(layout, elements)
+    trial = levels is None
+    if trial:
+        levels = []
+        for index, pair in enumerate(strips):
+            nets = sorted({net for row in pair for item in row.items for net, _, _ in item.pads} | {
+                net for net, _, landings, _ in LINES for strip, _ in landings if strip == index} | {"VDD", "IN"} | {
+                elements[name].nets[0] for name, strip, *_ in CAPS if strip == index})
+            levels.append([[net] for net in nets])
+    tracks = stack_rows(strips, [len(found) for found in levels])
+    for pair in strips:
+        for row in pair:
+            mirror = db.Trans.R0 if row.face == "up" else db.Trans.M0
+            for item in row.items:
+                top.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(mirror, p.nm(item.x), p.nm(row.y))))
+    channels = channels_of(strips, tracks, levels)
+    record_pads(shapes, channels)
+    for channel, pair in zip(channels, strips):
+        if not trial:
+            print(f"strip {STRIPS[channel.index]['name']}: rows {pair[0].right():.2f} and {pair[1].right():.2f} um wide, "
+                  f"{len(channel.levels)} track levels")
 
-    # Line up the rows and route them, nudging an n-row item right when a clash calls for it
-    nudges = defaultdict(float)
-    for _ in range(NUDGES):
-        rows = line_up(drawn, nudges)
-        extents = [row_extent(kind, items) for kind, items in rows]
-        try:
-            found = route(rows, extents)
-            break
-        except Blocked as blocked:
-            nudges[blocked.item] += NUDGE
-            print(f"moving {blocked.item} {NUDGE} um right: {blocked}")
-    else:
-        raise PlanError(f"no routing after {NUDGES} nudges; change the plan")
-    for index, (kind, items) in enumerate(rows):
-        print(f"row {index} ({kind}): {len(items)} items, {max(item.x + item.outline.right for item in items):.2f} um")
-    for channel, route_found in sorted(found.routes.items()):
-        print(f"channel {channel}: {route_found.levels} levels, {len(route_found.segments)} track segments")
-    print(f"{len(found.trunks)} met3 trunks")
+    # Place the MIMs and find the ring
+    placed = place_caps(elements, strips, channels)
+    devices = db.DBox()
+    for pair in strips:
+        for row in pair:
+            low, high = row.outline()
+            devices += db.DBox(row.left(), low, row.right(), high)
+    riser_x = snap(devices.left - 0.45)
+    metal = db.DBox(riser_x - RISER_HALF, devices.bottom, riser_x + RISER_HALF, devices.top)
+    for _, capm, *_ in placed:
+        metal += capm.enlarged(0.9, 0.14)
+    inner = devices.enlarged(RING_MARGIN, RING_MARGIN) + metal.enlarged(0.3, 0.3)
+    inner = db.DBox(snap(inner.left), snap(inner.bottom), snap(inner.right), snap(inner.top))
+    ring = p.guard_ring(top, inner, hv=True)
+    outer = inner.enlarged(0.29, 0.29)
 
-    # Draw the routing and flatten
-    draw(top, rows, extents, found)
+    # Draw wells, rails, lines, caps, then the channels that they extended
+    fill_wells(top, strips)
+    fill_seams(top, strips)
+    lowest = draw_rails(shapes, strips, channels, inner, riser_x)
+    pins = draw_lines(shapes, channels, outer)
+    draw_caps(shapes, placed, channels, inner)
+    strapped = {item.align for pair in strips for row in pair for item in row.items if item.align}
+    if trial:
+        return channels, strapped, top
+    draw_channels(shapes, channels, strapped)
+    draw_straps(shapes, strips)
+    shapes.box("met2", "VDD", riser_x - 0.13, lowest - 0.16, riser_x + 0.13, outer.top)
+    spacing = {"met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+    shapes.close(spacing)
+    shapes.check(spacing)
+
+    # Keep unrelated met3 a capm.11 keep from every cap
+    for name, capm, _, top_net, bottom_net, *_ in placed:
+        zone = db.Region(db.Box(p.nm(capm.left), p.nm(capm.bottom), p.nm(capm.right), p.nm(capm.top))).sized(p.nm(CAP_KEEP) - 1)
+        for net, region in shapes.found["met3"].items():
+            if net != bottom_net and not (region & zone).is_empty():
+                raise PlanError(f"{name}: met3 of {net} lies within {CAP_KEEP} um of its capm")
+
+    # Label the ports
+    p.label_pin(top, "met2", riser_x, snap(outer.top - 0.15), "VDD")
+    p.label_pin(top, "met1", ring["bulk"].x, ring["bulk"].y, "VSS")
+    for net, layer_name, x, y in pins:
+        p.label_pin(top, layer_name, x, y, net)
+    missing = [net for net in PORTS if net not in ("VDD", "VSS") and net not in [pin[0] for pin in pins]]
+    if missing:
+        raise PlanError(f"ports {missing} reach no pin")
+
     top.flatten(True)
     box = top.dbbox()
     print(f"{CELL} outline {box.width():.2f} x {box.height():.2f} um, area {box.width() * box.height():.1f} um2")
-    return top
+    return channels, strapped, top
 
 
 def main():

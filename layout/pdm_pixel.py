@@ -14,13 +14,13 @@ CELL = "pdm_pixel"
 DIODE = 10
 GAP = 0.5
 STRAP = 0.5
-WIRE = pdm_core.TRUNK_HALF * 2
+WIRE = pdm_core.LINE_HALF * 2
 
 
 def core_pins(core):
     """The core's port labels: name to (layer name, x, y)."""
     pins = {}
-    for name in ("met1", "met2", "met3"):
+    for name in ("met1", "met2", "met3", "met4"):
         for shape in core.shapes(p.layer(core, name, "pin")).each():
             if shape.is_text():
                 text = shape.dtext

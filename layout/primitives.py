@@ -534,3 +534,110 @@ def label_pin(cell, layer_name, x, y, name, size=None):
     cell.shapes(layer(cell, layer_name, "pin")).insert(box)
     cell.shapes(layer(cell, layer_name, "pin")).insert(db.Text(name, db.Trans(nm(x), nm(y))))
     return _um(box)
+
+
+# A chain's contact columns sit 65 nm from each gate, so that a gate pad and a column pad side by side
+# keep the 0.14 um met1 and met2 spacing at their 0.26 um via1 width
+CHAIN_GATE_TO_CONTACT = 65
+PAD_HALF_X = 130
+PAD_HALF_Y = 160
+
+
+def chain(cell, x, y, polarity, w, lengths, columns, tap=True):
+    """Draw gates of lengths (um) in series on one diffusion w um wide, from (x, y).
+
+    columns gives each contact column's use: "pad" (met1 pad with via1 beside the gate pads), "rail" (strapped
+    to the bulk tap) or "" (no metal). Terminals: gate0, gate1, ... and col0, col1, ... for padded columns, each a
+    0.26 x 0.32 um met1 pad centred on its via1, and bulk. The via1 and met2 pads are drawn too.
+    """
+    width = nm(w)
+    gates = [nm(length) for length in lengths]
+    if not 420 <= width <= 10000 or not all(500 <= gate <= 10000 for gate in gates):
+        raise ValueError(f"w = {w} um and l = {lengths} um must lie within 0.42 to 10 um and 0.5 to 10 um")
+    if len(columns) != len(gates) + 1:
+        raise ValueError(f"{len(gates)} gates need {len(gates) + 1} column uses, not {len(columns)}")
+    sketch = _Sketch()
+    implant, tap_implant = ("nsdm", "psdm") if polarity == "n" else ("psdm", "nsdm")
+    gap = CHAIN_GATE_TO_CONTACT
+
+    # Lay out the columns and gates from the left
+    lefts, gate_lefts, cursor = [], [], 0
+    for index in range(len(gates) + 1):
+        lefts.append(cursor + gap)
+        cursor += gap + CONTACT + gap
+        if index < len(gates):
+            gate_lefts.append(cursor)
+            cursor += gates[index]
+    right = cursor
+
+    # Draw diffusion and implant
+    sketch.box("diff", 0, 0, right, width)
+    side = HVI_ENCLOSURE if polarity == "n" else HV_WELL_ENCLOSURE
+    sketch.box(implant, -side, -IMPLANT_ENCLOSURE, right + side, width + IMPLANT_ENCLOSURE)
+
+    # Contact every column with li
+    contact_ys = _cuts(DIFF_ENCLOSURE, width - DIFF_ENCLOSURE, CONTACT, CONTACT_SPACE)
+    strap_bottom = contact_ys[0] - LI_ENCLOSURE
+    strap_top = contact_ys[-1] + CONTACT + LI_ENCLOSURE
+    mcon_ys = _cuts(strap_bottom + M1_ENCLOSURE_DIRECTION, strap_top - M1_ENCLOSURE_DIRECTION, CONTACT, MCON_SPACE)
+    for column in lefts:
+        sketch.array("licon", [column], contact_ys, CONTACT)
+        sketch.box("li", column, strap_bottom, column + CONTACT, strap_top)
+
+    # Draw each gate with one poly contact above the diffusion
+    contact_bottom = width + POLY_CONTACT_TO_DIFF[polarity]
+    contact_top = contact_bottom + CONTACT
+    pad_y = contact_bottom + CONTACT // 2
+    terminals = {}
+    for index, (left, length) in enumerate(zip(gate_lefts, gates)):
+        sketch.box("poly", left, -POLY_ENDCAP, left + length, contact_top + POLY_CONTACT_ENCLOSURE)
+        centre = left + length // 2 // GRID * GRID
+        cut = centre - CONTACT // 2
+        sketch.box("licon", cut, contact_bottom, cut + CONTACT, contact_top)
+        sketch.box("li", cut, contact_bottom - LI_ENCLOSURE, cut + CONTACT, contact_top + LI_ENCLOSURE)
+        sketch.box("mcon", cut, contact_bottom, cut + CONTACT, contact_top)
+        terminals[f"gate{index}"] = _pad(sketch, centre, pad_y)
+    sketch.box("npc", gate_lefts[0] - NPC_ENCLOSURE // 2, contact_bottom - NPC_ENCLOSURE,
+               gate_lefts[-1] + gates[-1] + NPC_ENCLOSURE // 2, contact_top + NPC_ENCLOSURE)
+
+    # Draw the bulk tap below the diffusion
+    tap_top = -MV_TAP_GAP
+    tap_bottom = tap_top - TAP_WIDTH
+    bulk = None
+    if tap:
+        sketch.box("tap", 0, tap_bottom, right, tap_top)
+        sketch.box(tap_implant, -side, tap_bottom - IMPLANT_ENCLOSURE, right + side, -IMPLANT_ENCLOSURE)
+        bulk = _contacted_strip(sketch, 0, tap_bottom, right, tap_top, vertical=False)
+
+    # Strap the columns to their pads or to the tap
+    for index, (column, use) in enumerate(zip(lefts, columns)):
+        if use == "":
+            continue
+        sketch.array("mcon", [column], mcon_ys, CONTACT)
+        if use == "pad":
+            sketch.box("met1", column - M1_ENCLOSURE, strap_bottom, column + CONTACT + M1_ENCLOSURE, pad_y)
+            terminals[f"col{index}"] = _pad(sketch, column + CONTACT // 2, pad_y)
+        elif use == "rail":
+            if bulk is None:
+                raise ValueError(f"column {index} goes to the rail, but the chain has no tap")
+            sketch.box("met1", column - M1_ENCLOSURE, bulk.top, column + CONTACT + M1_ENCLOSURE, strap_top)
+        else:
+            raise ValueError(f"column use {use!r} is neither pad, rail nor empty")
+
+    # Mark the thick oxide, the n tip implant and the well
+    front = sketch.extent("diff", "tap", "poly").enlarged(HVI_ENCLOSURE, HVI_ENCLOSURE)
+    if polarity == "n":
+        sketch.box("hvntm", -HVI_ENCLOSURE, -HVI_ENCLOSURE, right + HVI_ENCLOSURE, width + HVI_ENCLOSURE)
+    else:
+        front += sketch.extent("diff", "tap").enlarged(HV_WELL_ENCLOSURE, HV_WELL_ENCLOSURE)
+        sketch.box("nwell", front.left, front.bottom, front.right, front.top)
+    sketch.box("hvi", front.left, front.bottom, front.right, front.top)
+    terminals["bulk"] = bulk
+    return sketch.device(cell, x, y, {name: ("met1", box) for name, box in terminals.items() if box is not None})
+
+
+def _pad(sketch, x, y):
+    """Draw a via1 with its met1 and met2 pads centred at (x, y) nm; return the met1 pad."""
+    sketch.box("via", x - 75, y - 75, x + 75, y + 75)
+    sketch.box("met2", x - PAD_HALF_X, y - PAD_HALF_Y, x + PAD_HALF_X, y + PAD_HALF_Y)
+    return sketch.box("met1", x - PAD_HALF_X, y - PAD_HALF_Y, x + PAD_HALF_X, y + PAD_HALF_Y)

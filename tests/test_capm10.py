@@ -176,18 +176,11 @@ def test_one_failing_file_fails_in_either_order(tmp_path, failing_first):
     assert counts(done.stdout)["capm.10 met1"] == 1
 
 
-# The placer-routed core puts its MIMs over devices, so the drawn cells fail until the floorplanned
-# core replaces it. Only the check's own verdict is expected to fail: a missing GDS or a check that
-# cannot run is an error, not this miss.
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the placer-routed pdm_core has 172 capm edges over its devices")
+# Check the drawn cells themselves; a missing GDS is an error, not a pass
 @pytest.mark.parametrize("cell", ["pdm_core", "pdm_pixel"])
 def test_drawn_cell_is_clear(cell):
     gds = ROOT / "build" / "gds" / f"{cell}.gds"
     if not gds.exists():
         raise FileNotFoundError(f"{gds} is missing: run make gds")
     print(f"checking {gds.name}", flush=True)
-    done = run(gds)
-    if done.returncode not in (0, 1):
-        raise RuntimeError(f"the check could not run on {gds.name}:\n{done.stdout}{done.stderr}")
-    assert_passes(done)
+    assert_passes(run(gds))

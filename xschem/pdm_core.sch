@@ -48,7 +48,7 @@ C {lab_pin.sym} 980 30 0 0 {name=l25 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 940 0 0 0 {name=l26 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 980 -30 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 0 0 0 {name=CINT model=cap_mim_m3_1 W=3.65 L=3.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 0 0 0 {name=CINT model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 0 {name=l29 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1120 30 0 0 {name=l30 sig_type=std_logic lab=IN}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 0 0 0 {name=SF L=0.5 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 780 400 0 0 {name=l60 sig_type=std_logic lab=VBR}
 C {lab_pin.sym} 820 370 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 400 0 0 {name=l62 sig_type=std_logic lab=VDD}
 T {packet} 0 520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CRES model=cap_mim_m3_1 W=3.65 L=3.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CRES model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l63 sig_type=std_logic lab=X}
 C {lab_pin.sym} 0 630 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 600 0 0 {name=SP L=0.5 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 300 1680 0 0 {name=l158 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 340 1710 0 0 {name=l159 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 1680 0 0 {name=l160 sig_type=std_logic lab=VSS}
 T {dump timer: R1 ramps on a MIM and stops at its trip; D1B is precharged while idle} 0 1880 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1960 0 0 {name=D1S L=4 W=1.33 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1960 0 0 {name=D1S L=2 W=1.33 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1990 0 0 {name=l161 sig_type=std_logic lab=d1s}
 C {lab_pin.sym} -20 1960 0 0 {name=l162 sig_type=std_logic lab=VB3}
 C {lab_pin.sym} 20 1930 0 0 {name=l163 sig_type=std_logic lab=VDD}
@@ -291,7 +291,7 @@ C {lab_pin.sym} 460 2440 0 0 {name=l216 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 500 2470 0 0 {name=l217 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 2440 0 0 {name=l218 sig_type=std_logic lab=VSS}
 T {precharge timer: R2 ramps on a MIM until its trip ends the cycle} 0 2640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2720 0 0 {name=D2S L=2 W=1.4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2720 0 0 {name=D2S L=1 W=1.4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 2750 0 0 {name=l219 sig_type=std_logic lab=d2s}
 C {lab_pin.sym} -20 2720 0 0 {name=l220 sig_type=std_logic lab=VB3}
 C {lab_pin.sym} 20 2690 0 0 {name=l221 sig_type=std_logic lab=VDD}

@@ -9,8 +9,9 @@ This first release is hand sized. The sizing tool itself (device tables, model, 
 | Command | What it does |
 | --- | --- |
 | `make` | Netlists the schematics with xschem and draws both layouts with KLayout (`build/netlist`, `build/gds`) |
-| `make test` | Runs the unit tests, then `signoff run signoff/pdm_pixel.toml` on what was just built, then `make netcap` on the core that it extracted |
-| `make netcap` | Prints the wiring and device capacitance of every net of the extracted core (`build/netcap/pdm_core.rst`) and checks VB3's wiring against a hand sum from its drawn shapes |
+| `make test` | Runs the unit tests and `make capm10`, then `signoff run signoff/pdm_pixel.toml` on what was just built, then `make netcap` on the core that it extracted |
+| `make capm10` | Checks the kit's rule capm.10 on both drawn cells |
+| `make netcap` | Prints the wiring and device capacitance of every net of the extracted core (`build/netcap/pdm_core.rst`) and checks VBR's wiring against a hand sum from its drawn shapes |
 | `make release` | Runs `signoff run --release`, where nothing may stand on the pending list |
 | `bash .ci/run` | Installs the Python packages, then runs `make test`, as CI does, and prints the time of each step |
 
@@ -43,9 +44,9 @@ The core (`pdm_core`) holds the integrator, the reference, the comparator, the t
 | M3 | 0.42/2 | Comparator, trips when OUT rises about 0.13 V above IN |
 | MP1, MP2 | 0.42/8 | Bias sources of the CTIA (160 nA) and the reference (100 nA) |
 | MP3 | 0.84/2 | Comparator load, about 100 nA from VB3 |
-| Cint, Creset | 3.65 x 3.65 MIM, 28.9 fF each | Integration and packet capacitors |
+| Cint, Creset | 3.3 x 3.3 MIM, 23.8 fF each | Integration and packet capacitors, sized for the extracted free plate of Creset |
 | C1, C2 | 1 x 2 MIM, 4.95 fF each | Delay capacitors of the dump ramp R1 and the precharge ramp R2 |
-| D1S, D2S | 1.33/4 and 1.4/2 | Ramp sources from VB3 |
+| D1S, D2S | 1.33/2 and 1.4/1 | Ramp sources from VB3, sized for the extracted ramp nodes |
 | SF, SP, SD | 0.42/0.5 | Frame reset, precharge and dump switches |
 | AB | 0.42/4, gate on TH | Anti-blooming clamp: keeps IN above ground far above full scale |
 | NBS, NBD | 0.42/8 and 0.42/4 | Bias `vbn` of the trip stage's limited pull-down, about 12 nA |
@@ -83,7 +84,7 @@ The project adds these rows to the specification's. The first three gate every r
 
 The trim search, the inl, dark and vth benches and the Monte Carlo statistics beyond the 30 samples that signoff draws are not built yet. When the inl bench lands, CI runs the specification's short form of 5 currents at every corner and `make release` all 16.
 
-The 2 ns step has converged. A run of `benches/fs.sp` by hand at tt on the schematic, outside CI and with only its step edited, reads:
+The 2 ns step has converged. A run of `benches/fs.sp` by hand at tt on the schematic at the former sizes (Cint and Creset 3.65 um, D1S 1.33/4, D2S 1.4/2), outside CI and with only its step edited, reads:
 
 | Maximum step | fs_count_untrimmed | supply_ua |
 | --- | --- | --- |
@@ -91,24 +92,43 @@ The 2 ns step has converged. A run of `benches/fs.sp` by hand at tt on the schem
 | 1 ns | 247 | 0.8126 |
 | 0.5 ns | 247 | 0.8125 |
 
-`tests/test_converge.py` repeats the 2 ns and 1 ns runs in CI and fails if the count moves by more than 1 or the supply by more than 2 %.
+`tests/test_converge.py` repeats the 2 ns and 1 ns runs in CI on the present sizes and fails if the count moves by more than 1 or the supply by more than 2 %. On the extracted floorplanned core at tt, signoff's fs and timing decks rerun by hand at 1 ns gave 238 counts as at 2 ns, 1.5940 against 1.5922 uA, and timing figures within 0.5 %.
 
 To see whether a short form may stand in for the full frame, run `python3 benches/short_forms.py build/signoff/pdm_pixel/spec/fs` after `make test`. It prints each run's frame and window figures and whether they agree (a count within 1 count and 2 %, the supply within 2 %).
 
 ## Layout
 
-`layout/primitives.py` holds the project's own primitives (5 V nfet and pfet with the thick-oxide marker, series stacks, MIM capacitor from 1 um a side, photodiode, taps, guard rings and via stacks). `layout/pdm_core.py` reads the device sizes and nets from the xschem netlist and places and routes the core from a row plan; `layout/pdm_pixel.py` adds the photodiode. No kit layout is copied and no GDS is committed.
+`layout/primitives.py` holds the project's own primitives: 5 V nfets and pfets with the thick-oxide marker, series stacks, chains of series gates on one diffusion with a pad on every gate and on every column that leaves the chain, MIM capacitors from 1 um a side, the photodiode, taps, guard rings and via stacks. `layout/pdm_pixel.py` adds the photodiode below the core. No kit layout is copied and no GDS is committed.
 
-This layout is brought along only far enough for DRC and LVS. Its router puts 5 to 18 fF of wiring on the ramp, sense and logic nodes and its MIMs sit over devices, so the floorplanned core replaces it next.
+`layout/pdm_core.py` draws the core from a floorplan of four strips, from the bottom:
+
+| Strip | Lower row | Upper row | Caps beside it |
+| --- | --- | --- | --- |
+| ctia | SF, M3 and the six M1 fingers | MP3 and MP1 | Cint, in the column on the right |
+| reference | NBS and MP2 | the M2 stack, AB, SP and SD | Creset, in the same column |
+| latch | FRN, ENN, the trip pull-downs (QR, QL), the latch chain (RH, RD, RE, RG, RF), the PRE pull-down and NBD | the trip chain (QA2, QA, QH), ENP, the latch chain (RC, RB, RA2, RA, RS), the PRE pull-up and FRP | |
+| ramps | D1R/D1IP, D1T/D1P, D1S, D2R, the SPIKE pull-up, D2S and D2P | the ramp 1 chain, the SPIKE pull-down and the ramp 2 chain | C1 and C2, at the two ends of the top row |
+
+Each strip is an n row and a p row facing one routing channel. The strips alternate, so that their p rows and their n rows sit back to back and share wells and taps. Every device keeps the W and L that the xschem netlist gives it, so a resized pixel is drawn without edits as long as the row plan still fits.
+
+The routes are drawn by purpose:
+
+- Pads meet met1 tracks in their strip's channel through met2 stubs. The track levels of each channel are found from the pads, so that a stub from the lower row never ends within 0.14 um of a stub from the upper row.
+- QB and EN cross from the latch strip to the ramp strip, and PRE from the reference strip to the latch strip, through met2 straps between pads that the row plan aligns on the two sides of a seam.
+- IN, OUT, vbn, D1B, D2B, SPIKE, FRST, VB1 and VBR run as met3 lines. A line lands on a track or, through its own row, on a pad. FRST, VB1, VBR and SPIKE leave by the top edge, and IN by the bottom edge towards the photodiode.
+- VB3 is a met4 tree, with a branch from each of its five gates to a spine at the left edge.
+- Each MIM sits on a region with no device layer under it, as capm.10 asks, and every other met3 keeps 1.34 um from it (capm.11).
+
+The script also checks its own routing for shorts and spacing by net on met1 to met4, and fills the gaps that are narrower than a layer's spacing within one net.
 
 Two layout checks of the project's own come with the layout:
 
 | Script | What it checks |
 | --- | --- |
-| `layout/capm10.py GDS ...` | The kit's rule capm.10, read strictly: no edge of nwell, diff, tap, poly, li1 or met1 under or across a capm, and no via2 under one. The sign-off DRC deck does not hold this rule. It prints `CAPM10 PASS` or `CAPM10 FAIL`, and exits 2 on a file that it cannot read |
+| `layout/capm10.py GDS ...` | The kit's rule capm.10, read strictly: no edge of nwell, diff, tap, poly, li1 or met1 under or across a capm, and no via2 under one. The sign-off DRC deck does not hold this rule. It prints `CAPM10 PASS` or `CAPM10 FAIL`, and exits 2 on a file that it cannot read. `make capm10` runs it on both cells |
 | `layout/netcap.py EXTRACTED SCHEMATIC` | The wiring capacitance of each net of the extracted core beside the device load that the schematic puts on it, largest first, with `--hand NET --gds GDS` to compare one net with the sum of its drawn area and perimeter times the kit's area and fringe capacitance (within a factor of 1.35) |
 
-The capm.10 check finds 172 straddling edges on the placer-routed core (nwell 1, diff 11, tap 13, poly 20, li1 53, met1 74), so its test on the drawn cells is a known miss. The per-net table of the present core, and how to read it, is in the net capacitance document (`doc/netcap.rst`).
+The planted fault `tests/faults/cap_over_logic.patch` moves C1 over the ramp 1 chain, and `make capm10` must then report `CAPM10 FAIL`. The per-net table of the present core, and how to read it, is in the net capacitance document (`doc/netcap.rst`).
 
 ## Known misses
 
@@ -116,33 +136,35 @@ These test cases fail and stay in as expected failures (pytest `xfail` with `str
 
 | Case | Why it fails |
 | --- | --- |
-| `tests/test_capm10.py::test_drawn_cell_is_clear` (pdm_core and pdm_pixel) | The placer-routed core places its four MIMs over devices, and the capm.10 check finds 172 straddling edges in each cell. Only the check's verdict may fail: a missing GDS or a check that cannot run is an error. |
-| `tests/test_fs_hand.py::test_fs_count_matches_the_ideal_packet` | The count at tt (247) is 29 % above the ideal packet Creset * Vth (191 counts), because the 86 ns dump leaves about a quarter of the packet unsettled. `test_fs_count_matches_the_packet_of_one_dump` holds the count to the packet that one dump delivers (271 counts, within 10 %). |
+| `tests/test_fs_hand.py::test_fs_count_matches_the_ideal_packet` | On the schematic the count at tt (324) is 39 % above the ideal packet Creset * Vth (233 counts), because the 39 ns dump leaves about a third of the packet unsettled (the dump swings Creset's free plate by 113 mV against a Vth of 180 mV). |
+| `tests/test_fs_hand.py::test_fs_count_matches_the_packet_of_one_dump` | On the schematic the count at tt (324) is 13 % below the packet that the 100th dump delivers (371 counts), against the 10 % that the case allows. About 0.4 fC a count more reaches IN than Creset times the dump's swing, and the cause is not separated. It passed at the former sizes (247 against 271 counts). |
 
 ## Status
 
-The layout is clean: both cells pass the kit's DRC decks, LVS and extraction, and the core measures 25.35 um x 34.43 um (872.8 um2). The circuit meets its timing on the schematic at every corner, with clean cycles from dark to 10 times full scale, but after extraction the placer-routed core loads its nodes so heavily that the count, the supply and the timing miss. The extracted figures come from the two-core `bash .ci/run` of commit 36aa226 on a clean clone. The schematic figures come from `signoff sim signoff/pdm_pixel.toml BENCH --schematic` on the same commit (fs with `--samples 30` for the spread). Both used gear, `reltol=1e-4` and the 2 ns step. The fs bench runs at the nominal trim code.
+The floorplanned core is clean: both cells pass the kit's DRC decks, LVS, extraction and the project's capm.10 check, and the core measures 27.00 um x 31.99 um (863.7 um2). After extraction the count at the nominal code meets its row at tt, overload and the clean-cycle rows pass at every corner, and the supply misses at every corner. The sizes are set for the extracted loads: the ramp sources run at twice their former current (D1S 1.33/2, D2S 1.4/1) and Cint and Creset are 3.3 um a side, so the schematic counts high.
+
+The extracted figures come from `make test` (`signoff run signoff/pdm_pixel.toml`) on eight cores on the commit that brought the floorplanned core, and the schematic ones from `signoff sim signoff/pdm_pixel.toml fs timing overload --schematic --samples 0` on the same commit. Both used gear, `reltol=1e-4` and the 2 ns step, with the fs bench at the nominal trim code.
 
 | Figure | Corner | Schematic | Extracted | Limit |
 | --- | --- | --- | --- | --- |
-| fs_count_untrimmed | tt | 247 | 157 | 217 to 293 at tt |
-| fs_count_untrimmed | slow | 193 | 128 | stretch |
-| fs_count_untrimmed | fast | 311 | 193 | stretch |
-| Tres (`tres_ns`) | tt, slow, fast | 85.8, 110.1, 61.7 ns | 111.7, 147.8, 86.9 ns | |
-| Tpre (`tpre_ns`) | tt, slow, fast | 37.2, 48.7, 26.1 ns | 90.0, 106.9, 72.9 ns | |
-| comparator delay | tt, slow, fast | 68.7, 80.6, 58.6 ns | 124.7, 145.7, 103.1 ns | |
-| packet | tt, slow, fast | 192.7, 240.0, 148.3 ns | 383.1, 481.1, 300.9 ns | 250 ns (stretch) |
-| shortest dump | tt, slow, fast | 84.1, 108.9, 60.8 ns | 56.7, 101.7, 22.4 ns | 50 ns (stretch) |
+| fs_count_untrimmed | tt | 324 | 238 | 217 to 293 at tt |
+| fs_count_untrimmed | slow | 256 | 194 | stretch |
+| fs_count_untrimmed | fast | 404 | 284 | stretch |
+| Tres (`tres_ns`) | tt, slow, fast | 39.1, 51.1, 27.7 ns | 70.9, 86.7, 55.5 ns | |
+| Tpre (`tpre_ns`) | tt, slow, fast | 16.5, 22.5, 11.1 ns | 34.9, 43.5, 26.7 ns | |
+| comparator delay | tt, slow, fast | 66.7, 78.1, 56.7 ns | 168.8, 197.2, 147.3 ns | |
+| packet | tt, slow, fast | 122.9, 152.2, 96.6 ns | 278.0, 337.5, 231.7 ns | 250 ns (stretch) |
+| shortest dump | tt, slow, fast | 37.2, 49.8, 26.2 ns | 66.2, 79.8, 54.2 ns | 50 ns (stretch) |
 | lowest SPIKE peak, runts | all | 100 %, 0 | 100 %, 0 | at least 90 %, 0 |
-| supply_ua | tt | 0.810 | 1.336 | 1 |
-| supply_ua | slow | 0.667 | 1.052 | 1 |
-| supply_ua | fast | 1.017 | 1.750 | 1 |
-| fs_count_untrimmed, sigma/mean of 30 samples | tt | 5.1 % | 5.2 % | 3 % |
-| overload_margin | tt, slow, fast | 72, 57, 91 | 44, 35, 54 | at least 0 |
-| pdm_core area | | | 872.8 um2 | 900 um2 |
-| wiring capacitance of the signal nets | | | 258.1 fF | |
+| supply_ua | tt | 0.968 | 1.592 | 1 |
+| supply_ua | slow | 0.785 | 1.247 | 1 |
+| supply_ua | fast | 1.228 | 2.047 | 1 |
+| fs_count_untrimmed, sigma/mean of 30 samples | tt | not run | 3.27 % | 3 % |
+| overload_margin | tt, slow, fast | 109, 85, 136 | 69, 59, 83 | at least 0 |
+| pdm_core area | | | 863.7 um2 | 900 um2 |
+| wiring capacitance of the signal nets | | | 188.4 fF | |
 
-The static current on the schematic is 0.299 uA at tt, and the switched charge is 62 fF a count against a target of 50 fF; the supply budget document splits both by case and by node. On the extracted pixel Tres runs 30 % long and Tpre 140 % long, outside the 25 % that the repair allows. The nets that load them are the ramp nodes R1 and R2 (4.8 and 5.3 fF of wiring beside their 4.95 fF MIMs), the ramp sources' drain nodes d1s and d2s (4.7 and 2.5 fF), which kick the ramps at their start, and the sense nodes D1B and D2B (13.5 and 7.3 fF). The comparator delay grows with CMP (9.0 fF) and Q (12.5 fF). The free plate X of Creset carries 8.1 fF beside Creset's 28.9 fF, so the extracted packet is larger and the count lower. The wiring figure is the sum over the signal nets of `make netcap` on the same extraction, supplies excluded, with each coupling capacitor counted at both its nets. At tt on the extracted netlist, halving the step to 1 ns left the fs count (157), the overload counts and the timing figures unchanged within 0.2 %, and moved the supply by 0.08 %. `signoff/pending` carries each missed row with its figure.
+The wiring figure is the sum over the signal nets of `make netcap` on the same extraction, supplies excluded, with each coupling capacitor counted at both its nets; the placer-routed core before it carried 258.1 fF. The net capacitance document lists every net. The extracted pixel switches about 165 fF a count against 62 fF on the schematic, because the nets that cross between the latch and ramp strips (QB, D1B, EN, D2B) and SPIKE carry 7 to 14 fF each, and the comparator delay grows with the 5.1 fF on CMP. At tt on the extracted netlist, halving the step to 1 ns left the fs count at 238 and moved the supply by 0.11 % and the timing figures by at most 0.5 %. `signoff/pending` carries each missed row with its figure and, for the supply, the three attempts.
 
 ## Repository
 
