@@ -313,7 +313,16 @@ def _mos(cell, x, y, polarity, w, l, count, series, diode, tap):
         sketch.box(tap_implant, -side, tap_bottom - IMPLANT_ENCLOSURE, right + side, implant_bottom)
         bulk = _contacted_strip(sketch, 0, tap_bottom, right, tap_top, vertical=False)
 
-    # Mark the thick oxide, the n tip implant and the well
+    _mark_hv(sketch, polarity, right, width)
+
+    terminals = {"source": ("met1", source), "drain": ("met1", drain), "bulk": ("met1", bulk) if bulk else None,
+                 "gate": ("met1", gate) if gate else None}
+    nodes = [("li", strap) for strap in straps] if series else []
+    return sketch.device(cell, x, y, terminals, nodes)
+
+
+def _mark_hv(sketch, polarity, right, width):
+    """Mark the thick oxide over a transistor's shapes, with the n tip implant for an nfet or the well for a pfet."""
     front = sketch.extent("diff", "tap", "poly").enlarged(HVI_ENCLOSURE, HVI_ENCLOSURE)
     if polarity == "n":
         sketch.box("hvntm", -HVI_ENCLOSURE, -HVI_ENCLOSURE, right + HVI_ENCLOSURE, width + HVI_ENCLOSURE)
@@ -321,11 +330,6 @@ def _mos(cell, x, y, polarity, w, l, count, series, diode, tap):
         front += sketch.extent("diff", "tap").enlarged(HV_WELL_ENCLOSURE, HV_WELL_ENCLOSURE)
         sketch.box("nwell", front.left, front.bottom, front.right, front.top)
     sketch.box("hvi", front.left, front.bottom, front.right, front.top)
-
-    terminals = {"source": ("met1", source), "drain": ("met1", drain), "bulk": ("met1", bulk) if bulk else None,
-                 "gate": ("met1", gate) if gate else None}
-    nodes = [("li", strap) for strap in straps] if series else []
-    return sketch.device(cell, x, y, terminals, nodes)
 
 
 def nfet_hv(cell, x, y, w, l, nf=1, diode=False, tap=True):
@@ -624,14 +628,7 @@ def chain(cell, x, y, polarity, w, lengths, columns, tap=True):
         else:
             raise ValueError(f"column use {use!r} is neither pad, rail nor empty")
 
-    # Mark the thick oxide, the n tip implant and the well
-    front = sketch.extent("diff", "tap", "poly").enlarged(HVI_ENCLOSURE, HVI_ENCLOSURE)
-    if polarity == "n":
-        sketch.box("hvntm", -HVI_ENCLOSURE, -HVI_ENCLOSURE, right + HVI_ENCLOSURE, width + HVI_ENCLOSURE)
-    else:
-        front += sketch.extent("diff", "tap").enlarged(HV_WELL_ENCLOSURE, HV_WELL_ENCLOSURE)
-        sketch.box("nwell", front.left, front.bottom, front.right, front.top)
-    sketch.box("hvi", front.left, front.bottom, front.right, front.top)
+    _mark_hv(sketch, polarity, right, width)
     terminals["bulk"] = bulk
     return sketch.device(cell, x, y, {name: ("met1", box) for name, box in terminals.items() if box is not None})
 

@@ -121,23 +121,17 @@ def test_chain_pads_sit_a_pitch_from_their_gates():
     assert round(columns[1] - gates[1], 3) == 0.4
 
 
-@pytest.mark.parametrize("lengths, columns, message", [
-    ([0.5], ["pad"], "need"),
-    ([0.5], ["pad", "sideways"], "neither"),
-    ([0.4], ["pad", "pad"], "must lie"),
+@pytest.mark.parametrize("lengths, columns, tap, message", [
+    ([0.5], ["pad"], True, "need"),
+    ([0.5], ["pad", "sideways"], True, "neither"),
+    ([0.4], ["pad", "pad"], True, "must lie"),
+    ([0.5], ["rail", "pad"], False, "no tap"),
 ])
-def test_chain_refuses_bad_input(lengths, columns, message):
+def test_chain_refuses_bad_input(lengths, columns, tap, message):
     layout = db.Layout()
     layout.dbu = 0.001
     with pytest.raises(ValueError, match=message):
-        primitives.chain(layout.create_cell("c"), 0, 0, "n", 0.42, lengths, columns)
-
-
-def test_chain_without_tap_has_no_rail():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    with pytest.raises(ValueError, match="no tap"):
-        primitives.chain(layout.create_cell("c"), 0, 0, "p", 0.42, [0.5], ["rail", "pad"], tap=False)
+        primitives.chain(layout.create_cell("c"), 0, 0, "n", 0.42, lengths, columns, tap=tap)
 
 
 # netlist reading
