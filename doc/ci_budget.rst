@@ -421,6 +421,64 @@ comparison again on the repaired pixel (``python3 benches/short_forms.py
 build/signoff/pdm_pixel/spec/fs`` after ``make test``) before any bench moves
 to a window.
 
+Floorplanned core
+-----------------
+
+The floorplanned core brought the capm.10 check and the per-net capacitance
+table into ``make test``, and the sizes changed for the extracted loads (ramp
+sources at twice their current, Cint and Creset at 3.3 um). The run was
+``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 9cfda4f, under
+``env -i`` with PATH, PDK_ROOT, CI and an empty HOME, with nothing else
+running on the machine. It ended SIGNOFF OPEN (exit 0) after 1871 s of wall
+time and used 55.1 core-minutes. Simulation times are the wall time of each
+run folder, two runs at a time on the two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall (s)
+     - Core-minutes
+   * - Install, netlists, layouts and LEF
+     - 3
+     - 0.04
+   * - pytest (143 cases), of which the step convergence test and the
+       hand-calculation frame take most
+     - 183
+     - 3.4
+   * - ``make capm10`` and ``make netcap``
+     - 1
+     - 0.02
+   * - signoff: DRC, LVS, extraction, LEF, rebuilt views and both faults
+     - 15
+     - 0.4
+   * - signoff: fs at tt, slow and fast (54 to 77 s each)
+     - 204 (sum)
+     - 3.4
+   * - signoff: fs at 30 mismatch samples (57 s on average, 66 s at most)
+     - 1712 (sum)
+     - 28.5
+   * - signoff: overload at tt, slow and fast (4 frames each, 421 s at most)
+     - 1058 (sum)
+     - 17.6
+   * - signoff: timing at tt, slow and fast (33 s at most)
+     - 83 (sum)
+     - 1.4
+   * - Whole run
+     - 1871
+     - 55.1
+
+An extracted frame now costs about one core-minute, against 0.6 on the
+placer-routed core, because the faster ramps give more pulses a frame and
+more edges to follow (238 counts at tt against 157, 367 at 10 times full
+scale at fast). The run ends well inside the hour, but the first release,
+with the table's 79 frames still to come at one core-minute each and the 4
+core-minutes of device tables and sizing, would come to about 138
+core-minutes, over the 110 that two cores give in 60 minutes. The trim search
+and the inl currents on windows of settled periods (about a quarter of a
+frame each), where the short form stands, would save about 29 and bring it to
+the budget's edge.
+
 Layout checks
 -------------
 

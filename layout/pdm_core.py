@@ -685,7 +685,8 @@ def draw_mim(shapes, capm, side, top_net, bottom_net):
 
 
 def place_caps(elements, strips, channels):
-    """Place the MIMs; return (name, capm box, strip side, top net, bottom net, contact strip, bottom target)."""
+    """Place the MIMs; return (name, capm box, strip side, top net, bottom net, top contact's strip, bottom
+    plate's target, side of the top contact) for each."""
     placed = []
     floor = None
     for name, index, side, bottom, where, toward in CAPS:

@@ -17,7 +17,7 @@ This first release is hand sized. The sizing tool itself (device tables, model, 
 
 The Makefile exports `PDK` and `PDK_ROOT`, so `make` and `make test` need nothing in the environment but `PATH` and `PDK_ROOT`.
 
-CI must end within 60 minutes on two cores, so every step of it is planned in core-minutes in the CI budget. A whole `bash .ci/run` held to two cores took 18 minutes and 32 core-minutes, most of it in the testbenches on the extracted pixel, where one 100 us frame takes about 40 s of one core at the converged step.
+CI must end within 60 minutes on two cores, so every step of it is planned in core-minutes in the CI budget. A whole `bash .ci/run` held to two cores took 31 minutes and 55 core-minutes, most of it in the testbenches on the extracted pixel, where one 100 us frame takes about 60 s of one core at the converged step.
 
 ## Tools
 
