@@ -348,9 +348,11 @@ on the circuit of each entry's last column.
        that window agrees with the full frame.
      - The CI budget (a two-core run of ``.ci/run``, and the short-form
        comparison that the fs bench prints in every run).
-     - yes: the two-core run took 682 s and 20.3 core-minutes, and the
-       first release is estimated at 58 core-minutes at the 5 ns step and
-       118 at 1 ns. The short form does not stand on the present pixel.
+     - partly: on the floorplanned core the two-core run takes 1871 s and
+       55.1 core-minutes, and the first release is estimated at about 138
+       core-minutes, over the 110, unless the trim search and the inl
+       currents move to windows. The short form does not stand on the
+       present pixel.
    * - DR-18
      - The benches drive the pixel faster than the period rule allows.
      - At the lowest code 10 nA asks for 392 counts at tt (255 ns a pulse),
