@@ -34,7 +34,7 @@ cb2 vbr vddp 1p
 cb3 vb3 vddp 1p
 
 * frame reset, light and column load
-* itrip lifts IN, and with it OUT, in the DC sweep only; FRST holds the latch in reset there
+* itrip lifts IN, and with it OUT, in the DC sweep only; FRST holds the pixel idle there
 vfrst frst 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+5n} 0)
 isens in 0 pwl(0 0 {t_reset} 0 {t_reset+1n} {isens})
 itrip 0 in dc 0
@@ -45,12 +45,12 @@ xdut vdd vss in vb1 vbr vb3 frst spike pdm_pixel
 .control
 set num_threads=1
 
-save v(spike) v(xdut.x1.pre) v(xdut.x1.out) v(xdut.x1.q) v(vdd)
+save v(spike) v(xdut.x1.pre) v(xdut.x1.out) v(xdut.x1.cmp) v(vdd)
 
-* find the OUT level where the comparator decides, with the latch in reset
+* find the OUT level where the comparator output falls through mid-rail
 dc itrip 0 8u 10n
 let half = v(vdd)[0] / 2
-meas dc vtrip_v find v(xdut.x1.out) when v(xdut.x1.q)=$&half rise=1
+meas dc vtrip_v find v(xdut.x1.out) when v(xdut.x1.cmp)=$&half fall=1
 
 * record full scale, ten times full scale and dark for the post script
 tran 2n 15u

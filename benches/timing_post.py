@@ -14,6 +14,7 @@ RECORDS = ("dark", "fs", "over")
 LEAST_CYCLES = 5
 EXCURSION_SHARE = 0.1
 FULL_SHARE = 0.9
+SWITCH_SHARE = 0.25
 VTRIP = re.compile(r"^\s*vtrip_v\s*=(.*)$", re.M | re.I)
 
 
@@ -128,6 +129,32 @@ def cycles(time, spike, pre, out, vdd, vtrip):
     return found, precharges
 
 
+def switch_gaps(time, spike, pre, vdd):
+    """Time from one of SD and SP opening to the other closing, at each settled switch edge; negative is overlap.
+
+    A switch counts as closed while its gate is above a quarter of VDD, well below the threshold of the
+    nfet switch over IN or TH, so that a small gap here still means both switches are open between them.
+    """
+    level = SWITCH_SHARE * vdd
+    spike_up, spike_down = crossings(time, spike, level)
+    pre_up, pre_down = crossings(time, pre, level)
+    gaps = []
+    for closing, closing_times, other, other_down in (("SD", spike_up, pre, pre_down), ("SP", pre_up, spike, spike_down)):
+        for at in closing_times[closing_times > T_SETTLE]:
+            # Find where the other switch stood at this edge
+            still_closed = np.interp(at, time, other) > level
+            if still_closed:
+                later = other_down[other_down > at]
+                if not later.size:
+                    raise TimingError(f"{closing} closes at {at * 1e9:.1f} ns while the other switch stays closed")
+                gaps.append(at - later[0])
+            else:
+                earlier = other_down[other_down <= at]
+                if earlier.size:
+                    gaps.append(at - earlier[-1])
+    return gaps
+
+
 def figures(traces, vdd, vtrip):
     time, spike, pre, out = traces["fs"]
     found, precharges = cycles(time, spike, pre, out, vdd, vtrip)
@@ -151,9 +178,10 @@ def figures(traces, vdd, vtrip):
     }
 
     # Gather the excursions of all three records
-    peaks, widths = [], []
+    peaks, widths, gaps = [], [], []
     for name in RECORDS:
-        time, spike, _, _ = traces[name]
+        time, spike, pre, _ = traces[name]
+        gaps += switch_gaps(time, spike, pre, vdd)
         stretches = excursions(time, spike, vdd)
         peaks += [peak for _, _, peak in stretches]
         if name != "dark":
@@ -170,6 +198,9 @@ def figures(traces, vdd, vtrip):
     result["spike_peak_min_ratio"] = min(peaks) / vdd
     result["spike_shortest_ns"] = min(widths) * 1e9
     result["runt_count"] = sum(peak < FULL_SHARE * vdd for peak in peaks)
+    if not gaps:
+        raise TimingError("no settled SD or SP edge to time against the other switch")
+    result["sd_sp_gap_ns"] = min(gaps) * 1e9
     return result
 
 

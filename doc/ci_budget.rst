@@ -487,3 +487,13 @@ cases (23 for capm.10, two of them the known miss on the drawn cells, and 34
 for the table) took 5.4 s together, and ``make netcap`` after the sign-off
 run took 0.5 s, both measured on this machine outside CI. Together they
 cost under 0.2 core-minutes.
+
+Sequencer study
+---------------
+
+The sequencer study runs outside CI. Its three candidates at three corners
+took 637 s of wall time and 49 core-minutes on eight cores (``time python3
+benches/sequencer_study.py``). CI runs only its pytest cases, which read no
+simulation and take under a second, and the timing bench's new SD to SP gap
+figure, which the post script computes from the waveforms that the bench
+already writes, so the CI budget is unchanged.

@@ -331,7 +331,7 @@ on the circuit of each entry's last column.
        repair.
      - The project's capm.10 check in CI and its planted case.
      - yes: ``make capm10`` passes on both cells of the floorplanned core in
-       every ``make test``, and the planted fault ``cap_over_logic`` makes it
+       every ``make test``, and the planted fault ``cap_over_chain_end``, which the kit's decks pass, makes it
        fail; the 'tool:' row ``atris:capm10`` stays, because the sign-off
        deck still holds no capm.10
    * - DR-17
@@ -404,3 +404,87 @@ on the circuit of each entry's last column.
      - partly: the signal nets carry 188 fF against 258 fF, the extracted
        count at tt is 238 and overload passes, but the pixel still
        switches about 165 fF a count and draws 1.25 to 2.05 uA
+
+Supply sequencer
+================
+
+The floorplanned core missed the supply row after extraction, so the plan's
+supply budget and its levers for a new sequencer were reviewed once more
+(DR-19 to DR-23 in the design review of the plan, section Supply sequencer).
+The sequencer study on the schematic (the supply budget document, section
+Sequencer study) is the run that covers most of them. The extracted figures
+come from ``make test`` on the commit that added the SD and SP gap figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 26 8 22 16 16
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists yet
+   * - DR-19
+     - The charge budget was sized at the wrong case.
+     - With a four-code reach the lowest code draws 0.48 uA or more of
+       static current, so the plan's shares give 1.02 to 1.17 uA there, and
+       the fast corner's code draws 1.09 uA on the schematic.
+     - high
+     - The budget is held at the worst case of the table, which leaves the
+       sequencer about 0.08 pC a count. The optimiser may lower the nominal
+       I1 or the reach only as far as the INL row allows.
+     - The supply budget table with the lowest-code case, and
+       ``supply_low_code_ua`` with the trim search.
+     - partly: the table holds the lowest and highest codes of the present
+       range on the schematic. The reach is not chosen yet (no optimiser)
+       and the trim search is not built.
+   * - DR-20
+     - A reduced-swing rail cannot feed the full-swing stages.
+     - A 3.3 V gate driven from a 1.5 V high draws 17.6 uA of crowbar
+       current at tt, and a cross-coupled level shifter into SPIKE's load
+       draws 128 to 276 fC a pulse.
+     - high
+     - The stages that drive SPIKE, SD and SP stay on VDD with full-swing
+       inputs, and a level shift gets its own measured budget line.
+     - The charge a count by share in the sequencer study.
+     - yes: no candidate of the study has a reduced rail, and the study
+       splits the supply into static, output, comparator and sequencer
+       shares on the schematic
+   * - DR-21
+     - A trip sense on a low rail makes the cycle outlast the period.
+     - A trip pfet on a 1.5 V rail senses CMP only below about 0.72 V,
+       which adds 74 to 99 ns and brings the extracted packet to 331 to
+       427 ns.
+     - high
+     - The CMP sense stays on VDD, and every candidate is judged against its
+       measured comparator delay.
+     - The timing bench's packet in the sequencer study and on the
+       extracted pixel.
+     - yes: every candidate senses CMP on VDD, and the study prints each
+       one's comparator delay and packet at tt, slow and fast
+   * - DR-22
+     - Separate level shifts for SD and SP break the switch order.
+     - SP closing 0.5 ns before SD opens cut the count from 311 to 263 at
+       fast on the schematic while the clean-cycle rows still passed.
+     - medium
+     - PRE is a gate on VDD with SPIKE as an input, and the timing bench
+       measures the gap between one switch opening and the other closing.
+     - ``sd_sp_gap_ns`` of the timing bench and its row ``sd_sp_gap`` (at
+       least 0 ns), gating every run.
+     - yes: 0.13, 0.20 and 0.09 ns at tt, slow and fast after extraction,
+       met but with little to spare
+   * - DR-23
+     - The time budget did not add up.
+     - The period row read 200 + 100 + 20 ns against the plan's 250 ns
+       packet, with 20 ns for a comparator that measures 147 to 197 ns
+       after extraction.
+     - medium
+     - The row is written from the measured comparator delay, which must
+       fall while the dump and precharge settling still meet the INL row.
+     - The packet row at every corner after extraction, gating once it is
+       met.
+     - no: the packet is 217 to 318 ns after extraction and stays a stretch
+       row; neither new candidate of the study shortens the comparator
+       delay

@@ -13,7 +13,7 @@ from spice import ROOT
 SCRIPT = ROOT / "benches" / "timing_post.py"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 NAMES = {"tres_ns", "tpre_ns", "comparator_delay_ns", "packet_ns",
-         "spike_peak_min_ratio", "spike_shortest_ns", "runt_count"}
+         "spike_peak_min_ratio", "spike_shortest_ns", "runt_count", "sd_sp_gap_ns"}
 VDD = 3.3
 VTRIP = 1.7
 LOW = 1.0
@@ -33,8 +33,8 @@ def trapezoid(rise, high, peak=VDD):
             (rise + high - EDGE / 2, peak), (rise + high + EDGE / 2, 0.0)]
 
 
-def train(count, delay=10e-9, high=150e-9, precharge=110e-9, first=FIRST):
-    return [{"rise": first + index * PERIOD, "delay": delay, "high": high, "precharge": precharge}
+def train(count, delay=10e-9, high=150e-9, precharge=110e-9, first=FIRST, offset=0.0):
+    return [{"rise": first + index * PERIOD, "delay": delay, "high": high, "precharge": precharge, "offset": offset}
             for index in range(count)]
 
 
@@ -49,7 +49,7 @@ def write_record(path, cycles, extras=(), step=STEP):
         rise, fall = cycle["rise"], cycle["rise"] + cycle["high"]
         spike += trapezoid(rise, cycle["high"])
         if cycle["precharge"] is not None:
-            pre += trapezoid(fall, cycle["precharge"])
+            pre += trapezoid(fall + cycle.get("offset", 0.0), cycle["precharge"])
         if cycle["delay"] is not None:
             trip = rise - cycle["delay"]
             out += [(trip - RAMP, LOW), (trip, VTRIP), (fall, VTRIP + 0.2), (fall + EDGE, LOW)]
@@ -198,3 +198,44 @@ def test_four_good_cycles_fail(tmp_path, missing, message):
         cycle[missing] = None
     bench(tmp_path, fs=cycles)
     fails(tmp_path, message)
+
+
+def test_gap_of_edges_centred_on_each_other(tmp_path):
+    # PRE's rising edge is centred on SPIKE's falling edge, so each passes a quarter of VDD 1 ns from the centre
+    found = figures(bench(tmp_path))
+    assert found["sd_sp_gap_ns"] == pytest.approx(-2, abs=0.05)
+
+
+@pytest.mark.parametrize("offset, gap", [(1.9e-9, -0.1), (2.1e-9, 0.1), (5e-9, 3)])
+def test_gap_just_either_side_of_zero(tmp_path, offset, gap):
+    cycles = train(8, offset=offset)
+    found = figures(bench(tmp_path, fs=cycles, over=train(8, offset=offset)))
+    assert found["sd_sp_gap_ns"] == pytest.approx(gap, abs=0.05)
+
+
+@pytest.mark.parametrize("record, where", [("fs", 0), ("fs", -1), ("over", 0), ("over", -1)])
+def test_gap_takes_the_worst_edge_of_any_record(tmp_path, record, where):
+    cycles = {name: train(8, offset=5e-9) for name in ("fs", "over")}
+    cycles[record][where]["offset"] = 1e-9
+    other = "over" if record == "fs" else "fs"
+    cycles[other][3 if where == 0 else 4]["offset"] = 4e-9
+    found = figures(bench(tmp_path, fs=cycles["fs"], over=cycles["over"]))
+    assert found["sd_sp_gap_ns"] == pytest.approx(-1, abs=0.05)
+
+
+def test_dump_that_starts_during_the_precharge_is_an_overlap(tmp_path):
+    # A precharge of 300 ns runs 50 ns into the next SPIKE, which rises at a 400 ns period
+    cycles = train(8, offset=5e-9)
+    cycles[5]["precharge"] = 300e-9
+    found = figures(bench(tmp_path, fs=cycles, over=train(8, offset=5e-9)))
+    assert found["sd_sp_gap_ns"] == pytest.approx(-(150 + 5 + 300 - 400 + 2), abs=0.05)
+
+
+def test_switch_that_never_opens_fails():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import timing_post
+    time = np.linspace(0, 6e-6, 6001)
+    spike = np.where(time > 4e-6, VDD, 0.0)
+    pre = np.where(time > 3.5e-6, VDD, 0.0)
+    with pytest.raises(timing_post.TimingError, match="stays closed"):
+        timing_post.switch_gaps(time, spike, pre, VDD)

@@ -1,0 +1,363 @@
+#!/usr/bin/env python3
+# Sequencer study on the schematic with estimated wiring
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from collections import Counter
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import supply_budget  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CANDIDATES = BENCHES / "sequencers"
+NETCAP_TABLE = ROOT / "doc/netcap_table.rst"
+REFERENCE = CANDIDATES / "committed.spice"
+SUPPLIES = {"VDD", "VSS"}
+PORTS = ["VDD", "VSS", "IN", "VB1", "VBR", "VB3", "FRST", "SPIKE"]
+CHAIN_WIRING = 0.1
+SHARES = ("static", "output", "comparator", "sequencer")
+SHARE_WINDOW = (4e-6, 16e-6)
+SHARE_STEP = "2n"
+LEAST_EDGES = 8
+MINUTES = 20
+FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+PIXEL = """
+.subckt pdm_pixel VDD VSS IN VB1 VBR VB3 FRST SPIKE
+x1 VDD VSS IN VB1 VBR VB3 FRST SPIKE pdm_core
+XD1 VSS IN sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
+.ends
+"""
+
+
+class StudyError(Exception):
+    pass
+
+
+def joined_lines(text):
+    """Netlist lines with continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def read_candidate(path):
+    """A candidate's subcircuit lines, devices and study notes."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no candidate netlist at {path}")
+    notes, devices, body, inside = {}, {}, [], False
+    for line in joined_lines(path.read_text()):
+        found = re.match(r"^\*\s*study (\w+):(.*)$", line)
+        if found:
+            notes[found[1]] = found[2].split()
+            continue
+        words = re.sub(r"'[^']*'", "0", line).split()
+        if words and words[0].lower() == ".subckt":
+            if words[1] != "pdm_core" or words[2:] != PORTS:
+                raise StudyError(f"{path.name}: expected .subckt pdm_core {' '.join(PORTS)}")
+            inside = True
+            continue
+        if words and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or not words or words[0].startswith("*"):
+            continue
+        if not words[0].upper().startswith("X"):
+            raise StudyError(f"{path.name}: '{words[0]}' is not a kit device")
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            raise StudyError(f"{path.name}: {words[0]} names no kit model")
+        at = words.index(model)
+        devices[words[0][1:].upper()] = (model, words[1:at])
+        body.append(line)
+    if inside or not devices:
+        raise StudyError(f"{path.name}: no complete pdm_core subcircuit")
+    for key in ("crossing", "output", "comparator", "static"):
+        if key not in notes:
+            raise StudyError(f"{path.name}: no 'study {key}:' line")
+        missing = [name for name in notes[key] if key != "crossing" and name.upper() not in devices]
+        if missing:
+            raise StudyError(f"{path.name}: study {key} names {missing}, which are not devices")
+    return {"name": path.stem, "path": path, "notes": notes, "devices": devices, "body": body}
+
+
+def terminals(candidate):
+    """Device terminals on each net, gates and bulks left out, and whether the net reaches a gate."""
+    count, gated = Counter(), set()
+    for model, nets in candidate["devices"].values():
+        if "cap_mim" in model:
+            count.update(nets[:2])
+        else:
+            count.update([nets[0], nets[2]])
+            count[nets[1]] += 1
+            gated.add(nets[1])
+    return count, gated
+
+
+def read_netcap_table(path):
+    """Wiring of each signal net from the generated net capacitance table."""
+    if not Path(path).is_file():
+        raise StudyError(f"no net capacitance table at {path}")
+    rows = re.findall(r"\* - (\S+)\n\s+- (\S+)\n\s+- (\S+)\n\s+- (\S+)", Path(path).read_text())
+    if not rows:
+        raise StudyError(f"{path} holds no table rows")
+    wiring = {}
+    for net, kind, value, _ in rows:
+        if kind == "signal":
+            try:
+                wiring[net] = float(value)
+            except ValueError:
+                raise StudyError(f"{path}: wiring of {net} is '{value}', not a number") from None
+    return wiring
+
+
+def fit_wiring(reference, measured):
+    """Wiring per terminal for nets kept in one strip and for nets that cross strips, by least squares."""
+    count, _ = terminals(reference)
+    crossing = set(reference["notes"]["crossing"])
+    coefficients = {}
+    for kind in ("local", "crossing"):
+        nets = [net for net in measured if count[net] >= 3 and (net in crossing) == (kind == "crossing")]
+        if len(nets) < 3:
+            raise StudyError(f"only {len(nets)} {kind} nets to fit the wiring rule")
+        x = np.array([count[net] for net in nets], dtype=float)
+        y = np.array([measured[net] for net in nets])
+        coefficients[kind] = float(x @ y / (x @ x))
+    return coefficients
+
+
+def estimate_wiring(candidate, coefficients):
+    """Estimated wiring of each net: per terminal by its class, and a fixed value inside a chain."""
+    count, gated = terminals(candidate)
+    crossing = set(candidate["notes"]["crossing"])
+    wiring = {}
+    for net, number in count.items():
+        if net in SUPPLIES:
+            continue
+        if number == 2 and net not in gated and net not in PORTS:
+            wiring[net] = CHAIN_WIRING
+        else:
+            wiring[net] = number * coefficients["crossing" if net in crossing else "local"]
+    return wiring
+
+
+def share_of(candidate, name):
+    for share in ("static", "output", "comparator"):
+        if name in [device.upper() for device in candidate["notes"][share]]:
+            return share
+    return "sequencer"
+
+
+def core_text(candidate, wiring, split=False):
+    """The pdm_core subcircuit with its wiring estimates, each VDD device on its share's supply when split."""
+    lines = [f".subckt pdm_core {' '.join(PORTS)}"]
+    for line in candidate["body"]:
+        words = line.split()
+        name = words[0][1:].upper()
+        model, nets = candidate["devices"][name]
+        if split and "cap_mim" not in model and "VDD" in nets[:3]:
+            share = share_of(candidate, name)
+            words = [words[0]] + [f"vdd_{share}" if net == "VDD" and position < 3 else net
+                                  for position, net in enumerate(nets)] + words[1 + len(nets):]
+        lines.append(" ".join(words))
+    lines += [f"Cwire_{net} {net} VSS {value:.3f}f" for net, value in sorted(wiring.items())]
+    if split:
+        lines += [f"Vshare_{share} VDD vdd_{share} 0" for share in SHARES]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n" + PIXEL
+
+
+def deck(bench, netlist, corner):
+    """A project bench with the corner's models, supply and temperature and the candidate's netlist."""
+    process, vdd, temp, passives, rescap = supply_budget.CORNERS[corner]
+    text = (BENCHES / bench).read_text()
+    text, libs = re.subn(r"(?m)^\.lib .*$", lambda _: supply_budget.models(process, passives, rescap), text)
+    text, includes = re.subn(r"(?m)^\.include .*pdm_pixel\.spice$", f".include {netlist}\n.temp {temp}", text)
+    text, supplies = re.subn(r"(?m)^\.param vdd=\S+$", f".param vdd={vdd}", text)
+    if (libs, includes, supplies) != (1, 1, 1):
+        raise StudyError(f"{bench}: expected one .lib, one pixel .include and one .param vdd line")
+    return text
+
+
+def run_ngspice(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=MINUTES * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"ngspice ran over {MINUTES} minutes in {folder}") from None
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.search(r"^\s*error|timestep too small", line, re.I)]
+    if done.returncode != 0 or errors:
+        raise StudyError(f"ngspice failed in {folder} ({done.returncode}): {errors[:3]}")
+    return log
+
+
+def figures(log, names, where):
+    found = {name.lower(): float(value) for name, value in FIGURE.findall(log)}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise StudyError(f"{where}: no {', '.join(missing)} in the log")
+    return {name: found[name] for name in names}
+
+
+def run_bench(job):
+    """One bench of one candidate at one corner; return its figures."""
+    name, corner, bench, netlist, folder = job
+    folder = Path(folder)
+    log = run_ngspice(folder, deck(f"{bench}.sp", netlist, corner))
+    if bench == "fs":
+        return figures(log, ["fs_count_untrimmed", "supply_ua"], folder)
+    if bench == "overload":
+        return figures(log, ["overload_margin"], folder)
+    vdd = supply_budget.CORNERS[corner][1]
+    post = subprocess.run([sys.executable, str(BENCHES / "timing_post.py")], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd)))
+    (folder / "post.log").write_text(post.stdout + post.stderr)
+    if post.returncode != 0:
+        raise StudyError(f"timing post failed in {folder}: {(post.stdout + post.stderr).strip()[-300:]}")
+    return figures(post.stdout, ["comparator_delay_ns", "packet_ns", "tres_ns", "tpre_ns", "sd_sp_gap_ns",
+                                 "spike_peak_min_ratio", "runt_count"], folder)
+
+
+def charge_by_share(time_points, spike, currents, vdd):
+    """Counts a frame and the charge a count of each share, in fC, over whole periods of the window."""
+    high = spike > vdd / 2
+    index = np.nonzero(high[1:] & ~high[:-1])[0]
+    edges = time_points[index] + (vdd / 2 - spike[index]) * (time_points[index + 1] - time_points[index]) / (
+        spike[index + 1] - spike[index])
+    edges = edges[(edges >= SHARE_WINDOW[0]) & (edges <= SHARE_WINDOW[1])]
+    if len(edges) < LEAST_EDGES:
+        raise StudyError(f"{len(edges)} SPIKE edges in the share window, at least {LEAST_EDGES} needed")
+    inside = (time_points >= edges[0]) & (time_points <= edges[-1])
+    periods = len(edges) - 1
+    counts = 100e-6 * periods / (edges[-1] - edges[0])
+    charge = {share: np.trapezoid(current[inside], time_points[inside]) / periods * 1e15
+              for share, current in currents.items()}
+    return counts, charge
+
+
+def run_shares(job):
+    """Charge a count by share, from a window at full scale with each share on its own supply source."""
+    name, corner, netlist, folder = job
+    folder = Path(folder)
+    vdd = supply_budget.CORNERS[corner][1]
+    text = deck("fs.sp", netlist, corner)
+    probes = " ".join(f"v.xdut.x1.vshare_{share}#branch" for share in SHARES)
+    control = (f".control\nset num_threads=1\nsave v(spike) {probes}\ntran {SHARE_STEP} {SHARE_WINDOW[1] + 1e-6}\n"
+               f"wrdata shares.txt v(spike) {probes}\n.endc\n.end\n")
+    text = text[:text.index(".control")] + control
+    run_ngspice(folder, text)
+    data = np.loadtxt(folder / "shares.txt")
+    currents = {share: data[:, 3 + 2 * index] for index, share in enumerate(SHARES)}
+    counts, charge = charge_by_share(data[:, 0], data[:, 1], currents, vdd)
+    return {"share_counts": counts, **{f"charge_{share}_fc": value for share, value in charge.items()}}
+
+
+def study(paths, corners, runs, workers):
+    reference = read_candidate(REFERENCE)
+    coefficients = fit_wiring(reference, read_netcap_table(NETCAP_TABLE))
+    print(f"wiring rule from the net capacitance table: {coefficients['local']:.3f} fF a terminal in one strip, "
+          f"{coefficients['crossing']:.3f} fF a terminal across strips, {CHAIN_WIRING} fF inside a chain", flush=True)
+    candidates = [read_candidate(path) for path in paths]
+    jobs, shares = [], []
+    estimates = {}
+    for candidate in candidates:
+        wiring = estimate_wiring(candidate, coefficients)
+        estimates[candidate["name"]] = sum(value for net, value in wiring.items())
+        folder = runs / candidate["name"]
+        folder.mkdir(parents=True, exist_ok=True)
+        plain, split = folder / "pdm_pixel.spice", folder / "pdm_pixel_split.spice"
+        plain.write_text(f"* {candidate['name']} with estimated wiring\n" + core_text(candidate, wiring))
+        split.write_text(f"* {candidate['name']} with estimated wiring, shares split\n" + core_text(candidate, wiring, True))
+        print(f"{candidate['name']}: {len(candidate['devices'])} devices, {estimates[candidate['name']]:.1f} fF of "
+              f"estimated wiring", flush=True)
+        for corner in corners:
+            for bench in ("fs", "timing", "overload"):
+                jobs.append((candidate["name"], corner, bench, str(plain), str(folder / corner / bench)))
+            shares.append((candidate["name"], corner, str(split), str(folder / corner / "shares")))
+    results = {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run_bench, job): job[:3] for job in jobs}
+        futures.update({pool.submit(run_shares, job): job[:2] + ("shares",) for job in shares})
+        for future, key in futures.items():
+            name, corner, _ = key
+            results.setdefault((name, corner), {}).update(future.result())
+            print(f"{name} {corner} {key[2]} done", flush=True)
+    return candidates, estimates, coefficients, results
+
+
+def table(candidates, estimates, corners, results):
+    header = ["Candidate", "Corner", "Devices", "Wiring (fF)", "Counts", "Supply (uA)", "Static (fC)", "Output (fC)",
+              "Comparator (fC)", "Sequencer (fC)", "Comparator delay (ns)", "Packet (ns)", "SD to SP gap (ns)",
+              "SPIKE peak", "Runts", "Overload margin"]
+    rows = []
+    for candidate in candidates:
+        for corner in corners:
+            found = results[(candidate["name"], corner)]
+            rows.append([candidate["name"], corner, len(candidate["devices"]), f"{estimates[candidate['name']]:.1f}",
+                         f"{found['fs_count_untrimmed']:.0f}", f"{found['supply_ua']:.3f}",
+                         *[f"{found[f'charge_{share}_fc']:.1f}" for share in SHARES],
+                         f"{found['comparator_delay_ns']:.1f}", f"{found['packet_ns']:.1f}",
+                         f"{found['sd_sp_gap_ns']:.2f}", f"{found['spike_peak_min_ratio']:.2f}",
+                         f"{found['runt_count']:.0f}", f"{found['overload_margin']:.0f}"])
+    lines = [".. list-table:: Sequencer candidates on the schematic with estimated wiring", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run each sequencer candidate through the fs, timing and overload "
+                                                 "benches on the schematic, with wiring estimated from the net "
+                                                 "capacitance table")
+    parser.add_argument("candidates", nargs="*", help="candidate netlists (default: benches/sequencers/*.spice)")
+    parser.add_argument("--corners", default="tt,slow,fast")
+    parser.add_argument("--out", help="write the table here")
+    parser.add_argument("--runs", default=str(ROOT / "build/sequencer_study"))
+    parser.add_argument("--workers", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    arguments = parser.parse_args()
+    paths = arguments.candidates or sorted(CANDIDATES.glob("*.spice"))
+    corners = arguments.corners.split(",")
+    unknown = [corner for corner in corners if corner not in supply_budget.CORNERS]
+    if unknown:
+        print(f"sequencer study: unknown corners {unknown}")
+        return 2
+    started = time.time()
+    try:
+        candidates, estimates, coefficients, results = study(paths, corners, Path(arguments.runs).resolve(),
+                                                             arguments.workers)
+    except StudyError as error:
+        print(f"sequencer study: {error}")
+        return 1
+    text = table(candidates, estimates, corners, results)
+    print(f"\n{text}\n\n{time.time() - started:.0f} s")
+    if arguments.out:
+        sources = " ".join(str(Path(path).resolve().relative_to(ROOT)) if Path(path).resolve().is_relative_to(ROOT) else str(path)
+                           for path in paths)
+        rule = (f"Wiring estimated at {coefficients['local']:.3f} fF a terminal in one strip, "
+                f"{coefficients['crossing']:.3f} fF a terminal across strips and {CHAIN_WIRING} fF inside a chain.")
+        Path(arguments.out).write_text(f".. Generated by benches/sequencer_study.py from {sources}\n.. {rule}\n\n"
+                                       f"{text}\n")
+        print(f"wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,149 @@
+# Sequencer study: candidate reading, wiring rule, decks and charge by share
+
+import sys
+
+import numpy as np
+import pytest
+
+from spice import ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+import sequencer_study as study  # noqa: E402
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.42 nf=1"
+NOTES = ("* study crossing: SPIKE\n* study output: P\n* study comparator: C\n* study static: S\n")
+
+
+def candidate_text(devices, notes=NOTES, ports=" ".join(study.PORTS)):
+    return f"* test candidate\n{notes}.subckt pdm_core {ports}\n" + "\n".join(devices) + "\n.ends\n"
+
+
+def write(tmp_path, text, name="one.spice"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+BASIC = [f"XP SPIKE A VDD VDD {PFET}", f"XN SPIKE A VSS VSS {NFET}", f"XC B A VDD VDD {PFET}",
+         f"XS C B VDD VDD {PFET}", f"XM1 C D m VSS {NFET}", f"XM2 m D VSS VSS {NFET}"]
+
+
+def test_candidate_devices_and_notes(tmp_path):
+    found = study.read_candidate(write(tmp_path, candidate_text(BASIC)))
+    print(f"read {sorted(found['devices'])}")
+    assert sorted(found["devices"]) == ["C", "M1", "M2", "N", "P", "S"]
+    assert found["notes"]["crossing"] == ["SPIKE"]
+    assert study.share_of(found, "P") == "output"
+    assert study.share_of(found, "M1") == "sequencer"
+
+
+@pytest.mark.parametrize("text, message", [
+    (candidate_text(BASIC, notes="* study output: P\n* study comparator: C\n* study static: S\n"), "crossing"),
+    (candidate_text(BASIC, ports="VDD VSS IN"), "expected .subckt"),
+    (candidate_text(BASIC + ["R1 A B 1k"]), "not a kit device"),
+    (candidate_text(BASIC + ["XQ A B C D nomodel W=1"]), "names no kit model"),
+    (candidate_text(BASIC, notes=NOTES.replace("static: S", "static: Z")), "not devices"),
+    ("* test\n.subckt pdm_core " + " ".join(study.PORTS) + "\n", "no complete"),
+])
+def test_bad_candidate_fails(tmp_path, text, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.read_candidate(write(tmp_path, text))
+
+
+def test_missing_candidate_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="no candidate"):
+        study.read_candidate(tmp_path / "none.spice")
+
+
+def test_wiring_estimate_by_class_and_chain(tmp_path):
+    found = study.read_candidate(write(tmp_path, candidate_text(BASIC)))
+    wiring = study.estimate_wiring(found, {"local": 1.0, "crossing": 2.0})
+    print(f"estimate {wiring}")
+
+    # SPIKE crosses strips with 2 terminals, A is a gate of 3 devices, m sits inside a chain
+    assert wiring["SPIKE"] == pytest.approx(4.0)
+    assert wiring["A"] == pytest.approx(3.0)
+    assert wiring["m"] == pytest.approx(study.CHAIN_WIRING)
+    assert "VDD" not in wiring and "VSS" not in wiring
+
+
+def test_wiring_fit_recovers_known_rates():
+    reference = study.read_candidate(study.REFERENCE)
+    count, _ = study.terminals(reference)
+    crossing = set(reference["notes"]["crossing"])
+    measured = {net: number * (1.5 if net in crossing else 0.8) for net, number in count.items()
+                if net not in study.SUPPLIES}
+    coefficients = study.fit_wiring(reference, measured)
+    assert coefficients["local"] == pytest.approx(0.8)
+    assert coefficients["crossing"] == pytest.approx(1.5)
+
+
+def test_wiring_fit_with_too_few_nets_fails():
+    reference = study.read_candidate(study.REFERENCE)
+    with pytest.raises(study.StudyError, match="to fit the wiring rule"):
+        study.fit_wiring(reference, {"QB": 10.0})
+
+
+def test_netcap_table_with_a_garbled_value_fails(tmp_path):
+    path = write(tmp_path, "   * - QB\n     - signal\n     - 1.2x\n     - 3.0\n", "table.rst")
+    with pytest.raises(study.StudyError, match="not a number"):
+        study.read_netcap_table(path)
+
+
+def test_empty_netcap_table_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="no table rows"):
+        study.read_netcap_table(write(tmp_path, "nothing here\n", "table.rst"))
+
+
+def test_split_core_puts_each_share_on_its_source(tmp_path):
+    found = study.read_candidate(write(tmp_path, candidate_text(BASIC)))
+    text = study.core_text(found, {"A": 1.0}, split=True)
+    print(text)
+    assert "XP SPIKE A vdd_output VDD" in text
+    assert "XC B A vdd_comparator VDD" in text
+    assert "XS C B vdd_static VDD" in text
+    assert all(f"Vshare_{share} VDD vdd_{share} 0" in text for share in study.SHARES)
+    assert "Cwire_A A VSS 1.000f" in text
+
+
+def test_deck_takes_the_corner():
+    text = study.deck("fs.sp", "/tmp/pixel.spice", "slow")
+    assert ".param vdd=2.97" in text and ".temp 70" in text
+    assert "/tmp/pixel.spice" in text and "corners/ss.spice" in text
+
+
+def test_deck_of_a_bench_without_its_lines_fails(tmp_path, monkeypatch):
+    (tmp_path / "bare.sp").write_text("* bare bench\n.end\n")
+    monkeypatch.setattr(study, "BENCHES", tmp_path)
+    with pytest.raises(study.StudyError, match="expected one"):
+        study.deck("bare.sp", "/tmp/pixel.spice", "tt")
+
+
+def pulses(period=400e-9, high=100e-9):
+    time = np.arange(0, 17e-6, 0.5e-9)
+    spike = np.where((time % period) < high, 3.3, 0.0)
+    return time, spike
+
+
+def test_charge_by_share_of_known_currents():
+    # 1 uA steady gives 400 fC a period, and 1 pC spikes at each rise add 1000 fC
+    time, spike = pulses()
+    rises = (np.arange(time.size) % 800) == 1
+    steady = np.full_like(time, 1e-6)
+    spiky = np.where(rises, 1e-12 / 0.5e-9, 0.0)
+    counts, charge = study.charge_by_share(time, spike, {"static": steady, "output": spiky}, 3.3)
+    assert counts == pytest.approx(250, rel=1e-3)
+    assert charge["static"] == pytest.approx(400, rel=1e-3)
+    assert charge["output"] == pytest.approx(1000, rel=0.05)
+
+
+def test_charge_by_share_with_too_few_edges_fails():
+    time, spike = pulses(period=3e-6)
+    with pytest.raises(study.StudyError, match="SPIKE edges"):
+        study.charge_by_share(time, spike, {"static": np.zeros_like(time)}, 3.3)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(study.StudyError, match="no supply_ua"):
+        study.figures("fs_count_untrimmed = 250\n", ["fs_count_untrimmed", "supply_ua"], "log")

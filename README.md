@@ -70,15 +70,16 @@ Every simulation uses the KLU solver, gear integration and `reltol=1e-4` at a 2 
 | --- | --- | --- |
 | `benches/fs.sp` | 10 nA for one 100 us frame after FRST, at the nominal trim code | `fs_count_untrimmed`, `supply_ua`, and the short forms `fs_count_window` and `supply_window_ua` (the same figures over the settled window from 5 us to 21 us, scaled to the frame, which no row reads) |
 | `benches/overload.sp` | one frame each at 10, 13, 20 and 100 nA | `overload_count_min`, `overload_margin` (the smallest overload count less the full-scale count) |
-| `benches/timing.sp` | a DC sweep of current into IN with FRST high, then 15 us at 10 nA, 8 us at 100 nA and 6 us dark; `benches/timing_post.py` reads the waveforms | `vtrip_v` (the OUT level at which the trip flag crosses mid-rail in the sweep), `tres_ns`, `tpre_ns`, `comparator_delay_ns` (from OUT crossing `vtrip_v` to the SPIKE edge), `packet_ns` (the longest cycle of comparator delay, dump and precharge at 10 nA), and over all three runs `spike_peak_min_ratio`, `spike_shortest_ns` and `runt_count` |
+| `benches/timing.sp` | a DC sweep of current into IN with FRST high, then 15 us at 10 nA, 8 us at 100 nA and 6 us dark; `benches/timing_post.py` reads the waveforms | `vtrip_v` (the OUT level at which CMP falls through mid-rail in the sweep), `tres_ns`, `tpre_ns`, `comparator_delay_ns` (from OUT crossing `vtrip_v` to the SPIKE edge), `packet_ns` (the longest cycle of comparator delay, dump and precharge at 10 nA), and over all three runs `spike_peak_min_ratio`, `spike_shortest_ns`, `runt_count` and `sd_sp_gap_ns` (the shortest time from one of SD and SP opening to the other closing, each switch counted as closed while its gate is above a quarter of VDD; negative is an overlap) |
 
-The project adds these rows to the specification's. The first three gate every run. The lock accepts no pending row for a row of the project's own, so the two timing rows that the extracted pixel still misses print as stretch rows until the floorplanned core.
+The project adds these rows to the specification's. The first four gate every run. The lock accepts no pending row for a row of the project's own, so the two timing rows that the extracted pixel still misses print as stretch rows.
 
 | Row | Figure | Limit |
 | --- | --- | --- |
 | `overload` | `overload.overload_margin` | at least 0 |
 | `clean_cycle_peak` | `timing.spike_peak_min_ratio` | at least 0.9 |
 | `clean_cycle_runts` | `timing.runt_count` | 0 |
+| `sd_sp_gap` | `timing.sd_sp_gap_ns` | at least 0 ns |
 | `packet` (stretch) | `timing.packet_ns` | at most 250 ns |
 | `clean_cycle_dump` (stretch) | `timing.spike_shortest_ns` | at least 50 ns, the shortest planned Tres |
 
@@ -128,7 +129,7 @@ Two layout checks of the project's own come with the layout:
 | `layout/capm10.py GDS ...` | The kit's rule capm.10, read strictly: no edge of nwell, diff, tap, poly, li1 or met1 under or across a capm, and no via2 under one. The sign-off DRC deck does not hold this rule. It prints `CAPM10 PASS` or `CAPM10 FAIL`, and exits 2 on a file that it cannot read. `make capm10` runs it on both cells |
 | `layout/netcap.py EXTRACTED SCHEMATIC` | The wiring capacitance of each net of the extracted core beside the device load that the schematic puts on it, largest first, with `--hand NET --gds GDS` to compare one net with the sum of its drawn area and perimeter times the kit's area and fringe capacitance (within a factor of 1.35) |
 
-The planted fault `tests/faults/cap_over_logic.patch` moves C1 over the ramp 1 chain, and `make capm10` must then report `CAPM10 FAIL`. The per-net table of the present core, and how to read it, is in the net capacitance document (`doc/netcap.rst`).
+The planted fault `tests/faults/cap_over_chain_end.patch` moves C2 0.4 um to the left, so that its capm edge lies over the end of the last chain in the top row, and `make capm10` must then report `CAPM10 FAIL`. The kit's DRC decks pass on that layout (`signoff run signoff/pdm_pixel.toml --only drc` on a patched copy, run outside CI while the fault was written), so the fault shows what the project's check adds. The per-net table of the present core, and how to read it, is in the net capacitance document (`doc/netcap.rst`).
 
 ## Known misses
 
@@ -153,7 +154,10 @@ The extracted figures come from `make test` (`signoff run signoff/pdm_pixel.toml
 | Tres (`tres_ns`) | tt, slow, fast | 39.1, 51.1, 27.7 ns | 70.9, 86.7, 55.5 ns | |
 | Tpre (`tpre_ns`) | tt, slow, fast | 16.5, 22.5, 11.1 ns | 34.9, 43.5, 26.7 ns | |
 | comparator delay | tt, slow, fast | 66.7, 78.1, 56.7 ns | 168.8, 197.2, 147.3 ns | |
+| comparator delay, from the CMP trip | tt, slow, fast | | 152.5, 177.7, 132.3 ns | |
 | packet | tt, slow, fast | 122.9, 152.2, 96.6 ns | 278.0, 337.5, 231.7 ns | 250 ns (stretch) |
+| packet, from the CMP trip | tt, slow, fast | | 261.8, 317.8, 216.9 ns | 250 ns (stretch) |
+| SD to SP gap (`sd_sp_gap_ns`) | tt, slow, fast | | 0.13, 0.20, 0.09 ns | at least 0 ns |
 | shortest dump | tt, slow, fast | 37.2, 49.8, 26.2 ns | 66.2, 79.8, 54.2 ns | 50 ns (stretch) |
 | lowest SPIKE peak, runts | all | 100 %, 0 | 100 %, 0 | at least 90 %, 0 |
 | supply_ua | tt | 0.968 | 1.592 | 1 |
@@ -164,7 +168,7 @@ The extracted figures come from `make test` (`signoff run signoff/pdm_pixel.toml
 | pdm_core area | | | 863.7 um2 | 900 um2 |
 | wiring capacitance of the signal nets | | | 188.4 fF | |
 
-The wiring figure is the sum over the signal nets of `make netcap` on the same extraction, supplies excluded, with each coupling capacitor counted at both its nets; the placer-routed core before it carried 258.1 fF. The net capacitance document lists every net. The extracted pixel switches about 165 fF a count against 62 fF on the schematic, because the nets that cross between the latch and ramp strips (QB, D1B, EN, D2B) and SPIKE carry 7 to 14 fF each, and the comparator delay grows with the 5.1 fF on CMP. At tt on the extracted netlist, halving the step to 1 ns left the fs count at 238 and moved the supply by 0.11 % and the timing figures by at most 0.5 %. `signoff/pending` carries each missed row with its figure and, for the supply, the three attempts.
+The wiring figure is the sum over the signal nets of `make netcap` on the same extraction, supplies excluded, with each coupling capacitor counted at both its nets; the placer-routed core before it carried 258.1 fF. The net capacitance document lists every net. The extracted pixel switches about 165 fF a count against 62 fF on the schematic, because the nets that cross between the latch and ramp strips (QB, D1B, EN, D2B) and SPIKE carry 7 to 14 fF each, and the comparator delay grows with the 5.1 fF on CMP. The timing bench now takes `vtrip_v` where CMP falls through mid-rail rather than where the trip flag does, because a trip flag that latches with the comparator (as in two of the study's candidates) has no static crossing. The rows marked "from the CMP trip" and the SD to SP gap come from `make test` on the commit that made that change, with the same core. At tt on the extracted netlist, halving the step to 1 ns left the fs count at 238 and moved the supply by 0.11 % and the timing figures by at most 0.5 %. `signoff/pending` carries each missed row with its figure and, for the supply, the three attempts.
 
 ## Repository
 
@@ -172,7 +176,7 @@ The wiring figure is the sum over the signal nets of `make netcap` on the same e
 | --- | --- |
 | `xschem/` | Schematics of pdm_core and pdm_pixel, the pdm_core symbol and the xschem set-up |
 | `layout/` | Layout primitives, the two cell scripts and the capm.10 and net capacitance checks |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches, the supply budget and sequencer study scripts, and the study's candidate cores in `benches/sequencers/` |
 | `signoff/` | The sign-off configuration, the locked specification and the pending list |
 | `tests/` | pytest cases; `tests/cases` for the project's own inputs |
 | `doc/` | The design review table, the CI budget, the supply budget and the net capacitance table |
