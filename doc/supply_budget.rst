@@ -43,6 +43,57 @@ After extraction the floorplanned core switches about 165 fF a count at tt,
 so the extracted supply misses at every corner; the README's status table and
 the net capacitance document give the figures and the nets.
 
+Cases after extraction
+----------------------
+
+The same command on the netlist that ``signoff run`` extracts from the
+floorplanned core gives the table below. It took 58 s on eight cores,
+after ``make test``::
+
+    python3 benches/supply_budget.py build/signoff/pdm_pixel/netlists/pdm_pixel.spice --out doc/supply_budget_extracted_table.rst
+
+.. include:: supply_budget_extracted_table.rst
+
+After extraction every case switches 138 to 162 fF a count, against 59 to
+65 fF on the schematic, so every case misses the row, by 0.74 to 0.98 uA.
+The trim codes that give full scale sit lower than on the schematic (23, 6
+and 37 for tt, slow and fast), because the extracted pixel counts 238 at tt
+at the nominal code. The lowest code is the worst case at 1.98 uA, where I1
+rises 2.87 times and the static current alone is 0.82 uA. The plan budgets
+0.39 pC a count in all, 0.14 pC of it for the sequencer at the fast corner's
+code and 0.08 pC at the lowest code. The extracted core spends about 0.74 and 0.78 pC a count in
+all there, of which the static current takes 0.16 and 0.32 pC.
+
+Crossings of passives against transistors
+-----------------------------------------
+
+The fs bench ran once on the extracted pixel at the two crossings, outside
+CI, with ``signoff sim`` on a configuration in a scratch file that held
+these two corners and the fs bench (``signoff sim CONFIG fs --corner NAME
+--samples 0``), at the nominal trim code:
+
+.. list-table:: Supply at the crossings, extracted, nominal code
+   :header-rows: 1
+
+   * - Crossing
+     - Devices, supply, temperature
+     - Capacitors and resistors
+     - Counts
+     - Supply (uA)
+   * - ff devices, high capacitors
+     - ff, 3.63 V, 0 C
+     - high
+     - 228
+     - 1.729
+   * - ss devices, low capacitors
+     - ss, 2.97 V, 70 C
+     - low
+     - 243
+     - 1.441
+
+Both crossings miss the row, like the corners. The high capacitors cut the
+count at ff from 284 to 228, and with it the supply from 2.05 to 1.73 uA.
+
 Where the switched charge goes
 ------------------------------
 
