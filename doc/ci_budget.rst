@@ -497,3 +497,9 @@ benches/sequencer_study.py``). CI runs only its pytest cases, which read no
 simulation and take under a second, and the timing bench's new SD to SP gap
 figure, which the post script computes from the waveforms that the bench
 already writes, so the CI budget is unchanged.
+
+The run was ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit
+3ac9ced, under ``env -i`` with PATH, PDK_ROOT, CI and an empty HOME. It
+ended SIGNOFF OPEN (exit 0) after 1496 s of wall time and used 44.1
+core-minutes, of which ``signoff run`` took 1493 s and pytest (172 cases)
+142 s. The spec check took 1348 s of that.
