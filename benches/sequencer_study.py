@@ -238,10 +238,7 @@ def run_bench(job):
 
 def charge_by_share(time_points, spike, currents, vdd):
     """Counts a frame and the charge a count of each share, in fC, over whole periods of the window."""
-    high = spike > vdd / 2
-    index = np.nonzero(high[1:] & ~high[:-1])[0]
-    edges = time_points[index] + (vdd / 2 - spike[index]) * (time_points[index + 1] - time_points[index]) / (
-        spike[index + 1] - spike[index])
+    edges = supply_budget.rising_edges(time_points, spike, vdd)
     edges = edges[(edges >= SHARE_WINDOW[0]) & (edges <= SHARE_WINDOW[1])]
     if len(edges) < LEAST_EDGES:
         raise StudyError(f"{len(edges)} SPIKE edges in the share window, at least {LEAST_EDGES} needed")
@@ -280,7 +277,7 @@ def study(paths, corners, runs, workers):
     estimates = {}
     for candidate in candidates:
         wiring = estimate_wiring(candidate, coefficients)
-        estimates[candidate["name"]] = sum(value for net, value in wiring.items())
+        estimates[candidate["name"]] = sum(wiring.values())
         folder = runs / candidate["name"]
         folder.mkdir(parents=True, exist_ok=True)
         plain, split = folder / "pdm_pixel.spice", folder / "pdm_pixel_split.spice"

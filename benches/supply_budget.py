@@ -105,15 +105,19 @@ def average(time_points, current, start, stop):
     return np.trapezoid(current[inside], time_points[inside]) / (time_points[inside][-1] - time_points[inside][0])
 
 
+def rising_edges(time_points, spike, vdd):
+    """Times at which SPIKE rises through half the supply, interpolated between samples."""
+    high = spike > vdd / 2
+    index = np.nonzero(high[1:] & ~high[:-1])[0]
+    slope = (spike[index + 1] - spike[index]) / (time_points[index + 1] - time_points[index])
+    return time_points[index] + (vdd / 2 - spike[index]) / slope
+
+
 def rate_run(folder, netlist, conditions, code, isens):
     vdd = conditions[1]
     time_points, spike, current = simulate(folder, netlist, conditions, code, isens, WINDOW[1])
 
-    # find rising edges at half supply
-    high = spike > vdd / 2
-    index = np.nonzero(high[1:] & ~high[:-1])[0]
-    slope = (spike[index + 1] - spike[index]) / (time_points[index + 1] - time_points[index])
-    edges = time_points[index] + (vdd / 2 - spike[index]) / slope
+    edges = rising_edges(time_points, spike, vdd)
     edges = edges[(edges >= WINDOW[0]) & (edges <= WINDOW[1])]
     if len(edges) < MINIMUM_EDGES:
         raise BudgetError(f"{folder}: {len(edges)} SPIKE edges in the window, at least {MINIMUM_EDGES} needed")
