@@ -162,21 +162,28 @@ def share_of(candidate, name):
     return "sequencer"
 
 
-def core_text(candidate, wiring, split=False):
-    """The pdm_core subcircuit with its wiring estimates, each VDD device on its share's supply when split."""
+def core_text(candidate, wiring, split=None):
+    """The pdm_core subcircuit with its wiring estimates; split "share" puts each VDD device on its share's
+    supply, and split "device" puts each on a supply of its own."""
+    if split not in (None, "share", "device"):
+        raise StudyError(f"unknown split {split!r}")
+    sources = []
     lines = [f".subckt pdm_core {' '.join(PORTS)}"]
     for line in candidate["body"]:
         words = line.split()
         name = words[0][1:].upper()
         model, nets = candidate["devices"][name]
         if split and "cap_mim" not in model and "VDD" in nets[:3]:
-            share = share_of(candidate, name)
-            words = [words[0]] + [f"vdd_{share}" if net == "VDD" and position < 3 else net
+            supply = share_of(candidate, name) if split == "share" else name.lower()
+            words = [words[0]] + [f"vdd_{supply}" if net == "VDD" and position < 3 else net
                                   for position, net in enumerate(nets)] + words[1 + len(nets):]
+            sources.append(name.lower())
         lines.append(" ".join(words))
     lines += [f"Cwire_{net} {net} VSS {value:.3f}f" for net, value in sorted(wiring.items())]
-    if split:
+    if split == "share":
         lines += [f"Vshare_{share} VDD vdd_{share} 0" for share in SHARES]
+    if split == "device":
+        lines += [f"Vdev_{name} VDD vdd_{name} 0" for name in sources]
     lines.append(".ends")
     return "\n".join(lines) + "\n" + PIXEL
 
@@ -267,6 +274,62 @@ def run_shares(job):
     return {"share_counts": counts, **{f"charge_{share}_fc": value for share, value in charge.items()}}
 
 
+def vdd_devices(candidate):
+    """Names of the transistors that draw from VDD, in netlist order."""
+    return [name for name, (model, nets) in candidate["devices"].items() if "cap_mim" not in model and "VDD" in nets[:3]]
+
+
+def run_devices(candidate, corner, wiring, folder):
+    """Charge a count of every VDD device, from the share window with each device on its own source."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "pdm_pixel_devices.spice"
+    netlist.write_text(f"* {candidate['name']} with estimated wiring, devices split\n" + core_text(candidate, wiring, "device"))
+    vdd = supply_budget.CORNERS[corner][1]
+    text = deck("fs.sp", str(netlist), corner)
+    names = vdd_devices(candidate)
+    probes = " ".join(f"v.xdut.x1.vdev_{name.lower()}#branch" for name in names)
+    control = (f".control\nset num_threads=1\nsave v(spike) {probes}\ntran {SHARE_STEP} {SHARE_WINDOW[1] + 1e-6}\n"
+               f"wrdata devices.txt v(spike) {probes}\n.endc\n.end\n")
+    text = text[:text.index(".control")] + control
+    run_ngspice(folder, text)
+    data = np.loadtxt(folder / "devices.txt")
+    if data.ndim != 2 or data.shape[1] != 2 * (len(names) + 1):
+        raise StudyError(f"{folder}: devices.txt has {data.shape} columns, expected {2 * (len(names) + 1)}")
+    currents = {name: data[:, 3 + 2 * index] for index, name in enumerate(names)}
+    counts, charge = charge_by_share(data[:, 0], data[:, 1], currents, vdd)
+    return counts, charge
+
+
+def device_table(candidate, corner, counts, charge):
+    """The charge a count of each VDD device, largest first, with its share and the supply it makes."""
+    if not charge:
+        raise StudyError(f"{candidate['name']}: no device charges to tabulate")
+    order = sorted(charge.items(), key=lambda item: (-item[1], item[0]))
+    total = sum(charge.values())
+    lines = [f".. list-table:: Charge a count by device, {candidate['name']} at {corner} ({counts:.0f} counts, "
+             f"{total * counts / 100e-6 * 1e-9:.3f} uA)", "   :header-rows: 1", "",
+             "   * - Device", "     - Share", "     - Charge (fC)", "     - Of the total (%)"]
+    for name, value in order:
+        lines += [f"   * - {name}", f"     - {share_of(candidate, name)}", f"     - {value:.1f}",
+                  f"     - {100 * value / total:.1f}"]
+    return "\n".join(lines)
+
+
+def by_device(paths, corner, runs):
+    """Tables of the charge a count by device for each candidate at one corner."""
+    reference = read_candidate(REFERENCE)
+    coefficients = fit_wiring(reference, read_netcap_table(NETCAP_TABLE))
+    tables = []
+    for path in paths:
+        candidate = read_candidate(path)
+        wiring = estimate_wiring(candidate, coefficients)
+        counts, charge = run_devices(candidate, corner, wiring, runs / candidate["name"] / corner / "devices")
+        tables.append(device_table(candidate, corner, counts, charge))
+        print(f"{candidate['name']} {corner} devices done", flush=True)
+    return coefficients, "\n\n".join(tables)
+
+
 def study(paths, corners, runs, workers):
     reference = read_candidate(REFERENCE)
     coefficients = fit_wiring(reference, read_netcap_table(NETCAP_TABLE))
@@ -282,7 +345,7 @@ def study(paths, corners, runs, workers):
         folder.mkdir(parents=True, exist_ok=True)
         plain, split = folder / "pdm_pixel.spice", folder / "pdm_pixel_split.spice"
         plain.write_text(f"* {candidate['name']} with estimated wiring\n" + core_text(candidate, wiring))
-        split.write_text(f"* {candidate['name']} with estimated wiring, shares split\n" + core_text(candidate, wiring, True))
+        split.write_text(f"* {candidate['name']} with estimated wiring, shares split\n" + core_text(candidate, wiring, "share"))
         print(f"{candidate['name']}: {len(candidate['devices'])} devices, {estimates[candidate['name']]:.1f} fF of "
               f"estimated wiring", flush=True)
         for corner in corners:
@@ -329,6 +392,8 @@ def main():
     parser.add_argument("--out", help="write the table here")
     parser.add_argument("--runs", default=str(ROOT / "build/sequencer_study"))
     parser.add_argument("--workers", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    parser.add_argument("--by-device", metavar="CORNER",
+                        help="instead of the study, split the charge a count by VDD device at this corner")
     arguments = parser.parse_args()
     paths = arguments.candidates or sorted(CANDIDATES.glob("*.spice"))
     corners = arguments.corners.split(",")
@@ -337,6 +402,23 @@ def main():
         print(f"sequencer study: unknown corners {unknown}")
         return 2
     started = time.time()
+    if arguments.by_device:
+        if arguments.by_device not in supply_budget.CORNERS:
+            print(f"sequencer study: unknown corner {arguments.by_device}")
+            return 2
+        try:
+            coefficients, text = by_device(paths, arguments.by_device, Path(arguments.runs).resolve())
+        except StudyError as error:
+            print(f"sequencer study: {error}")
+            return 1
+        print(f"\n{text}\n\n{time.time() - started:.0f} s")
+        if arguments.out:
+            sources = " ".join(str(Path(path).resolve().relative_to(ROOT)) if Path(path).resolve().is_relative_to(ROOT)
+                               else str(path) for path in paths)
+            Path(arguments.out).write_text(f".. Generated by benches/sequencer_study.py --by-device {arguments.by_device} "
+                                           f"from {sources}\n\n{text}\n")
+            print(f"wrote {arguments.out}")
+        return 0
     try:
         candidates, estimates, coefficients, results = study(paths, corners, Path(arguments.runs).resolve(),
                                                              arguments.workers)

@@ -288,3 +288,75 @@ committed one, and most of what remains is the wiring of 10 to 11 switched
 nets at the template's 0.86 to 1.37 fF a terminal. The study therefore does
 not pick a sequencer to draw. The drawn core keeps the committed sequencer,
 and the supply row stays on the pending list with these figures.
+
+Charge by device
+----------------
+
+To see where a candidate's charge goes, the study can also put every
+transistor that draws from VDD on a 0 V source of its own and split the
+charge a count by device, over the same window as the shares. A pull-up's
+charge is the charge of the net that it lifts, plus any current that it
+passes while the net's pull-down still conducts. To rebuild the tables
+(about 30 s), run::
+
+    python3 benches/sequencer_study.py benches/sequencers/committed.spice benches/sequencers/lean_latch.spice --by-device fast --out doc/sequencer_device_table.rst
+
+.. include:: sequencer_device_table.rst
+
+The figures are from that command on the commit that added the split, at
+fast, where the row is furthest away. The device sums read 2.262 uA for
+``committed`` and 1.617 uA for ``lean_latch``. Over the whole frame, the fs
+bench of the study table gives 2.244 and 1.628 uA, so the two simulations
+agree within 1 %.
+
+What the split shows for ``lean_latch`` at fast (308 counts, so the row
+allows 325 fC a count):
+
+.. list-table:: Where the charge of lean_latch goes at fast
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Charge (fC)
+   * - Static branches
+     - MP1, MP2, NBS
+     - 92.0
+   * - Comparator
+     - MP3
+     - 16.6
+   * - SPIKE and PRE drivers
+     - SOP, PA
+     - 115.9
+   * - D1B, with 13 terminals
+     - D1R
+     - 70.8
+   * - Q, with 9 terminals
+     - QA
+     - 54.0
+   * - SPB
+     - SBA, SBB
+     - 52.8
+   * - CMP, restored at the end of the cycle
+     - CR
+     - 39.1
+   * - D2 and D2B
+     - D2P, D2R
+     - 48.3
+   * - D1
+     - D1P
+     - 17.9
+   * - Ramps
+     - D1W, D2W
+     - 18.2
+
+The first three rows take 224.5 fC before the sequencer switches anything,
+which leaves 100 fC. At 3.63 V that is 27.5 fF of switched capacitance a
+count. Under the wiring rule, a net of three terminals in one strip carries
+2.6 fF of wiring, and its gates and drains add about as much again, so
+100 fC pays for about five or six such nets a count with nothing else. No
+crowbar current may be left either. ``lean_latch`` switches nine nets
+(Q, SPB, D1B, D1, R1, R2, D2B, D2 and CMP), and D1B and Q alone carry 22
+terminals. A sequencer that meets the row at fast after extraction needs
+few switched nets, and each of them needs few loads and a short route. It
+also needs SPIKE's and PRE's routes kept near the 3 fF that the plan asks
+for, where the rule estimates 6.8 fF each for ``lean_latch``.

@@ -98,7 +98,7 @@ def test_empty_netcap_table_fails(tmp_path):
 
 def test_split_core_puts_each_share_on_its_source(tmp_path):
     found = study.read_candidate(write(tmp_path, candidate_text(BASIC)))
-    text = study.core_text(found, {"A": 1.0}, split=True)
+    text = study.core_text(found, {"A": 1.0}, split="share")
     print(text)
     assert "XP SPIKE A vdd_output VDD" in text
     assert "XC B A vdd_comparator VDD" in text
@@ -147,3 +147,46 @@ def test_charge_by_share_with_too_few_edges_fails():
 def test_missing_figure_fails():
     with pytest.raises(study.StudyError, match="no supply_ua"):
         study.figures("fs_count_untrimmed = 250\n", ["fs_count_untrimmed", "supply_ua"], "log")
+
+
+def test_device_split_gives_each_vdd_device_its_source(tmp_path):
+    found = study.read_candidate(write(tmp_path, candidate_text(BASIC)))
+    text = study.core_text(found, {}, split="device")
+    assert "XP SPIKE A vdd_p VDD" in text and "XS C B vdd_s VDD" in text
+    assert {line for line in text.splitlines() if line.startswith("Vdev_")} == {
+        "Vdev_p VDD vdd_p 0", "Vdev_c VDD vdd_c 0", "Vdev_s VDD vdd_s 0"}
+    assert study.vdd_devices(found) == ["P", "C", "S"]
+
+
+def test_unknown_split_fails(tmp_path):
+    found = study.read_candidate(write(tmp_path, candidate_text(BASIC)))
+    with pytest.raises(study.StudyError, match="unknown split"):
+        study.core_text(found, {}, split=True)
+
+
+@pytest.mark.parametrize("charge", [{"P": 30.0, "S": 10.0}, {"S": 10.0, "P": 30.0}])
+def test_device_table_puts_the_largest_first(tmp_path, charge):
+    found = study.read_candidate(write(tmp_path, candidate_text(BASIC)))
+    text = study.device_table(found, "fast", 250, charge)
+    assert text.index("* - P") < text.index("* - S")
+    # 40 fC a count at 250 counts in 100 us is 0.1 uA
+    assert "(250 counts, 0.100 uA)" in text
+    assert "- output" in text and "- static" in text and "- 75.0" in text
+
+
+def test_device_table_without_charges_fails(tmp_path):
+    found = study.read_candidate(write(tmp_path, candidate_text(BASIC)))
+    with pytest.raises(study.StudyError, match="no device charges"):
+        study.device_table(found, "fast", 250, {})
+
+
+def test_garbled_device_currents_fail(tmp_path, monkeypatch):
+    found = study.read_candidate(write(tmp_path, candidate_text(BASIC)))
+
+    def fake_ngspice(folder, text):
+        (folder / "devices.txt").write_text("0 0 0 1\n1e-9 0 1e-9 1\n")
+        return ""
+
+    monkeypatch.setattr(study, "run_ngspice", fake_ngspice)
+    with pytest.raises(study.StudyError, match="columns"):
+        study.run_devices(found, "fast", {}, tmp_path / "devices")
