@@ -360,3 +360,146 @@ terminals. A sequencer that meets the row at fast after extraction needs
 few switched nets, and each of them needs few loads and a short route. It
 also needs SPIKE's and PRE's routes kept near the 3 fF that the plan asks
 for, where the rule estimates 6.8 fF each for ``lean_latch``.
+
+Drawn attempts
+--------------
+
+A drawn attempt puts a candidate sequencer into the floorplanned template
+and runs the whole sign-off on it after extraction. Each attempt is kept as a
+patch, not on the main line, until one of them meets the supply row and keeps
+every row that passes today.
+
+.. list-table:: Drawn attempts of a new sequencer
+   :header-rows: 1
+
+   * - Attempt
+     - Candidate
+     - Patch
+     - Landed
+   * - 1
+     - ``lean_latch``
+     - ``benches/sequencers/lean_latch_drawn.patch``
+     - no: the timing bench has no figure at slow, and the supply row is
+       still missed
+
+To repeat an attempt, apply its patch to a copy of the project and run the
+sign-off there::
+
+    git apply benches/sequencers/lean_latch_drawn.patch
+    make all
+    signoff run signoff/pdm_pixel.toml
+
+The patch holds the schematic that ``xschem/from_spice.py`` wrote from the
+candidate, the floorplan and the LEF view. It also moves the capm.10 fault
+onto the ramp capacitor at the top row's left end, because the capacitor
+that the fault moves on the committed core has R1's line within its keep.
+
+Attempt 1 draws 58 transistors in 889.3 um2. DRC, LVS, pex, the LEF checks
+and capm.10 pass. The figures below come from one sign-off run of the
+patched copy of the commit that added the patch, on eight cores:
+
+.. list-table:: Attempt 1 after extraction, beside the committed core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Committed core (tt, slow, fast)
+   * - Supply (uA)
+     - 1.450
+     - 1.147
+     - 1.851
+     - 1.59, 1.25, 2.05
+   * - Count at the nominal code
+     - 226
+     - 183
+     - 272
+     - 238, 194, 284
+   * - Overload margin (counts)
+     - 66
+     - 54
+     - 80
+     - 69, 59, 83
+   * - Comparator delay (ns)
+     - 226
+     - no figure
+     - 184.6
+     - 152.5, 177.7, 132.3
+   * - Packet (ns)
+     - 383.5
+     - no figure
+     - 318.5
+     - 261.8, 317.8, 216.9
+   * - Tres and Tpre (ns)
+     - 115.8, 39.3
+     - no figure
+     - 95.1, 31.0
+     -
+   * - SD to SP gap (ns)
+     - 0.87
+     - no figure
+     - 0.61
+     - 0.13, 0.20, 0.09
+   * - SPIKE peak over VDD, runts
+     - 1.004, 0
+     - no figure
+     - 1.002, 0
+     -
+
+The fs sigma over 30 samples is 4.01 %, against 3.27 % for the committed
+core. At slow the timing post script found 22 settled SPIKE pulses, none of
+them after OUT crossed the trip level from the bench's DC sweep, so the
+timing rows have no figure there. The cause is not looked into yet.
+
+The attempt saves 9 to 10 % of the committed core's supply, a third of what
+the schematic study predicted. Its drawn wiring is heavier than the study's
+estimate on most switched nets:
+
+.. list-table:: Wiring of attempt 1's switched nets (fF)
+   :header-rows: 1
+
+   * - Net
+     - Drawn
+     - Study estimate
+   * - D1B
+     - 17.2
+     - 11.2
+   * - CMP
+     - 12.8
+     - 6.0
+   * - Q
+     - 8.7
+     - 7.8
+   * - SPB
+     - 7.9
+     - 6.0
+   * - SPIKE
+     - 7.4
+     - 6.8
+   * - PRE
+     - 7.1
+     - 6.8
+   * - D2
+     - 6.2
+     - 3.4
+   * - R1
+     - 6.0
+     - 3.4
+   * - D2B
+     - 5.0
+     - 4.3
+   * - R2
+     - 3.0
+     - 3.4
+   * - D1
+     - 2.3
+     - 2.6
+
+The drawn wiring comes from ``layout/netcap.py`` on the attempt's extracted
+core, in the same run. Seven nets cross from the latch strip to the ramp
+strip on met3 lines. The template's channel router could fit them only with
+the latch rows spread by gaps of 0.8 to 1.2 um and with the lines placed at pads
+away from the fixed VB1, VBR, VB3 and SPIKE lines, which lengthens the tracks
+of D1B and CMP. A second attempt needs fewer crossing nets, not only fewer
+devices.
