@@ -174,9 +174,9 @@ The wiring figure is the sum over the signal nets of `make netcap` on the same e
 
 | Folder | Contents |
 | --- | --- |
-| `xschem/` | Schematics of pdm_core and pdm_pixel, the pdm_core symbol and the xschem set-up |
+| `xschem/` | Schematics of pdm_core and pdm_pixel, the pdm_core symbol, the xschem set-up, and `from_spice.py`, which writes a pdm_core schematic from a sequencer candidate's netlist (`python3 xschem/from_spice.py benches/sequencers/NAME.spice`) |
 | `layout/` | Layout primitives, the two cell scripts and the capm.10 and net capacitance checks |
-| `benches/` | ngspice testbenches, the supply budget and sequencer study scripts, and the study's candidate cores in `benches/sequencers/` |
+| `benches/` | ngspice testbenches, the supply budget and sequencer study scripts, the study's candidate cores in `benches/sequencers/`, and there the patches of the drawn attempts (supply budget document, section Drawn attempts) |
 | `signoff/` | The sign-off configuration, the locked specification and the pending list |
 | `tests/` | pytest cases; `tests/cases` for the project's own inputs |
 | `doc/` | The design review table, the CI budget, the supply budget and the net capacitance table |
