@@ -396,7 +396,8 @@ that the fault moves on the committed core has R1's line within its keep.
 
 Attempt 1 draws 58 transistors in 889.3 um2. DRC, LVS, pex, the LEF checks
 and capm.10 pass. The figures below come from one sign-off run of the
-patched copy of the commit that added the patch, on eight cores:
+patched copy of the commit that added the patch, on six cores (669 s of
+benches), and from ``make capm10`` and ``make netcap`` on the same copy:
 
 .. list-table:: Attempt 1 after extraction, beside the committed core
    :header-rows: 1
