@@ -155,6 +155,11 @@ def estimate_wiring(candidate, coefficients):
     return wiring
 
 
+def draws_from_vdd(model, nets):
+    """Whether a device is a transistor with its drain, gate or source on VDD."""
+    return "cap_mim" not in model and "VDD" in nets[:3]
+
+
 def share_of(candidate, name):
     for share in ("static", "output", "comparator"):
         if name in [device.upper() for device in candidate["notes"][share]]:
@@ -173,7 +178,7 @@ def core_text(candidate, wiring, split=None):
         words = line.split()
         name = words[0][1:].upper()
         model, nets = candidate["devices"][name]
-        if split and "cap_mim" not in model and "VDD" in nets[:3]:
+        if split and draws_from_vdd(model, nets):
             supply = share_of(candidate, name) if split == "share" else name.lower()
             words = [words[0]] + [f"vdd_{supply}" if net == "VDD" and position < 3 else net
                                   for position, net in enumerate(nets)] + words[1 + len(nets):]
@@ -257,26 +262,32 @@ def charge_by_share(time_points, spike, currents, vdd):
     return counts, charge
 
 
+def window_charges(netlist, corner, folder, sources, data_name):
+    """Counts a frame and the charge a count through each named 0 V source of the core, over the share window."""
+    folder = Path(folder)
+    vdd = supply_budget.CORNERS[corner][1]
+    text = deck("fs.sp", str(netlist), corner)
+    probes = " ".join(f"v.xdut.x1.{source}#branch" for source in sources.values())
+    control = (f".control\nset num_threads=1\nsave v(spike) {probes}\ntran {SHARE_STEP} {SHARE_WINDOW[1] + 1e-6}\n"
+               f"wrdata {data_name} v(spike) {probes}\n.endc\n.end\n")
+    run_ngspice(folder, text[:text.index(".control")] + control)
+    data = np.loadtxt(folder / data_name)
+    if data.ndim != 2 or data.shape[1] != 2 * (len(sources) + 1):
+        raise StudyError(f"{folder}: {data_name} has {data.shape} columns, expected {2 * (len(sources) + 1)}")
+    currents = {name: data[:, 3 + 2 * index] for index, name in enumerate(sources)}
+    return charge_by_share(data[:, 0], data[:, 1], currents, vdd)
+
+
 def run_shares(job):
     """Charge a count by share, from a window at full scale with each share on its own supply source."""
     name, corner, netlist, folder = job
-    folder = Path(folder)
-    vdd = supply_budget.CORNERS[corner][1]
-    text = deck("fs.sp", netlist, corner)
-    probes = " ".join(f"v.xdut.x1.vshare_{share}#branch" for share in SHARES)
-    control = (f".control\nset num_threads=1\nsave v(spike) {probes}\ntran {SHARE_STEP} {SHARE_WINDOW[1] + 1e-6}\n"
-               f"wrdata shares.txt v(spike) {probes}\n.endc\n.end\n")
-    text = text[:text.index(".control")] + control
-    run_ngspice(folder, text)
-    data = np.loadtxt(folder / "shares.txt")
-    currents = {share: data[:, 3 + 2 * index] for index, share in enumerate(SHARES)}
-    counts, charge = charge_by_share(data[:, 0], data[:, 1], currents, vdd)
+    counts, charge = window_charges(netlist, corner, folder, {share: f"vshare_{share}" for share in SHARES}, "shares.txt")
     return {"share_counts": counts, **{f"charge_{share}_fc": value for share, value in charge.items()}}
 
 
 def vdd_devices(candidate):
     """Names of the transistors that draw from VDD, in netlist order."""
-    return [name for name, (model, nets) in candidate["devices"].items() if "cap_mim" not in model and "VDD" in nets[:3]]
+    return [name for name, (model, nets) in candidate["devices"].items() if draws_from_vdd(model, nets)]
 
 
 def run_devices(candidate, corner, wiring, folder):
@@ -285,20 +296,8 @@ def run_devices(candidate, corner, wiring, folder):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "pdm_pixel_devices.spice"
     netlist.write_text(f"* {candidate['name']} with estimated wiring, devices split\n" + core_text(candidate, wiring, "device"))
-    vdd = supply_budget.CORNERS[corner][1]
-    text = deck("fs.sp", str(netlist), corner)
-    names = vdd_devices(candidate)
-    probes = " ".join(f"v.xdut.x1.vdev_{name.lower()}#branch" for name in names)
-    control = (f".control\nset num_threads=1\nsave v(spike) {probes}\ntran {SHARE_STEP} {SHARE_WINDOW[1] + 1e-6}\n"
-               f"wrdata devices.txt v(spike) {probes}\n.endc\n.end\n")
-    text = text[:text.index(".control")] + control
-    run_ngspice(folder, text)
-    data = np.loadtxt(folder / "devices.txt")
-    if data.ndim != 2 or data.shape[1] != 2 * (len(names) + 1):
-        raise StudyError(f"{folder}: devices.txt has {data.shape} columns, expected {2 * (len(names) + 1)}")
-    currents = {name: data[:, 3 + 2 * index] for index, name in enumerate(names)}
-    counts, charge = charge_by_share(data[:, 0], data[:, 1], currents, vdd)
-    return counts, charge
+    sources = {name: f"vdev_{name.lower()}" for name in vdd_devices(candidate)}
+    return window_charges(netlist, corner, folder, sources, "devices.txt")
 
 
 def device_table(candidate, corner, counts, charge):
@@ -383,6 +382,12 @@ def table(candidates, estimates, corners, results):
     return "\n".join(lines)
 
 
+def source_names(paths):
+    """The candidate paths as the header of a generated table names them, relative to the project where they can be."""
+    return " ".join(str(Path(path).resolve().relative_to(ROOT)) if Path(path).resolve().is_relative_to(ROOT) else str(path)
+                    for path in paths)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run each sequencer candidate through the fs, timing and overload "
                                                  "benches on the schematic, with wiring estimated from the net "
@@ -413,10 +418,8 @@ def main():
             return 1
         print(f"\n{text}\n\n{time.time() - started:.0f} s")
         if arguments.out:
-            sources = " ".join(str(Path(path).resolve().relative_to(ROOT)) if Path(path).resolve().is_relative_to(ROOT)
-                               else str(path) for path in paths)
             Path(arguments.out).write_text(f".. Generated by benches/sequencer_study.py --by-device {arguments.by_device} "
-                                           f"from {sources}\n\n{text}\n")
+                                           f"from {source_names(paths)}\n\n{text}\n")
             print(f"wrote {arguments.out}")
         return 0
     try:
@@ -428,11 +431,9 @@ def main():
     text = table(candidates, estimates, corners, results)
     print(f"\n{text}\n\n{time.time() - started:.0f} s")
     if arguments.out:
-        sources = " ".join(str(Path(path).resolve().relative_to(ROOT)) if Path(path).resolve().is_relative_to(ROOT) else str(path)
-                           for path in paths)
         rule = (f"Wiring estimated at {coefficients['local']:.3f} fF a terminal in one strip, "
                 f"{coefficients['crossing']:.3f} fF a terminal across strips and {CHAIN_WIRING} fF inside a chain.")
-        Path(arguments.out).write_text(f".. Generated by benches/sequencer_study.py from {sources}\n.. {rule}\n\n"
+        Path(arguments.out).write_text(f".. Generated by benches/sequencer_study.py from {source_names(paths)}\n.. {rule}\n\n"
                                        f"{text}\n")
         print(f"wrote {arguments.out}")
     return 0

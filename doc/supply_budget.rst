@@ -451,7 +451,10 @@ benches), and from ``make capm10`` and ``make netcap`` on the same copy:
 The fs sigma over 30 samples is 4.01 %, against 3.27 % for the committed
 core. At slow the timing post script found 22 settled SPIKE pulses, none of
 them after OUT crossed the trip level from the bench's DC sweep, so the
-timing rows have no figure there. The cause is not looked into yet.
+timing rows have no figure there. In that run's slow waveform OUT swings
+from 0.809 to 0.970 V after 5 us, while the trip level is 0.825 V, so OUT
+dips only 16 mV below it after each dump. Whether the bench's trip
+definition or the attempt's short dump at slow is at fault is not decided.
 
 The attempt saves 9 to 10 % of the committed core's supply, a third of what
 the schematic study predicted. Its drawn wiring is heavier than the study's

@@ -62,3 +62,9 @@ def test_missing_candidate_fails(tmp_path, capsys, monkeypatch):
     assert from_spice.main() == 1
     assert "no candidate netlist" in capsys.readouterr().out
     assert not (tmp_path / "x.sch").exists()
+
+
+def test_continued_lines_join_their_device():
+    text = from_spice.schematic(from_spice.sections(candidate(
+        "XN OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5\n+ W=0.42 nf=1")), "test.spice")
+    assert "name=N L=0.5 W=0.42" in text

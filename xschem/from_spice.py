@@ -22,7 +22,14 @@ class SchematicError(Exception):
 def sections(text):
     """The candidate's devices in order, grouped under its comment headings; refuse anything else."""
     groups, title, inside = [], "", False
+    lines = []
     for raw in text.splitlines():
+        # join a continuation line to the line it continues
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for raw in lines:
         line = raw.strip()
         if line.lower().startswith(".subckt"):
             words = line.split()
