@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from collections import Counter
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -21,6 +22,7 @@ BENCHES = ROOT / "benches"
 CANDIDATES = BENCHES / "sequencers"
 NETCAP_TABLE = ROOT / "doc/netcap_table.rst"
 REFERENCE = CANDIDATES / "committed.spice"
+LIMITS = ROOT / "signoff/pdm_pixel.limits.toml"
 SUPPLIES = {"VDD", "VSS"}
 PORTS = ["VDD", "VSS", "IN", "VB1", "VBR", "VB3", "FRST", "SPIKE"]
 CHAIN_WIRING = 0.1
@@ -152,6 +154,22 @@ def estimate_wiring(candidate, coefficients):
             wiring[net] = CHAIN_WIRING
         else:
             wiring[net] = number * coefficients["crossing" if net in crossing else "local"]
+    return wiring
+
+
+def fixed_wiring(candidate, coefficients, value):
+    """The estimated wiring, with every net of the candidate's 'study switched:' line set to value fF."""
+    if not isinstance(value, (int, float)) or not np.isfinite(value) or value < 0:
+        raise StudyError(f"a switched net's wiring must be a number of fF, 0 or more, not {value!r}")
+    switched = candidate["notes"].get("switched")
+    if not switched:
+        raise StudyError(f"{candidate['name']}: no 'study switched:' line names the switched nets")
+    count, _ = terminals(candidate)
+    unknown = [net for net in switched if net not in count]
+    if unknown:
+        raise StudyError(f"{candidate['name']}: study switched names {unknown}, which are not nets of the core")
+    wiring = estimate_wiring(candidate, coefficients)
+    wiring.update({net: float(value) for net in switched})
     return wiring
 
 
@@ -329,6 +347,78 @@ def by_device(paths, corner, runs):
     return coefficients, "\n\n".join(tables)
 
 
+def run_fixed(job):
+    """Counts and charge a count by share of one candidate, corner and fixed switched-net wiring."""
+    name, corner, value, netlist, folder = job
+    return (name, corner, value), run_shares((name, corner, netlist, folder))
+
+
+def fixed_study(paths, values, corners, runs, workers):
+    """Supply of each candidate with its switched nets at each fixed wiring, at each corner."""
+    reference = read_candidate(REFERENCE)
+    coefficients = fit_wiring(reference, read_netcap_table(NETCAP_TABLE))
+    jobs = []
+    candidates = [read_candidate(path) for path in paths]
+    for candidate in candidates:
+        for value in values:
+            wiring = fixed_wiring(candidate, coefficients, value)
+            folder = runs / candidate["name"] / f"fixed_{value:g}"
+            folder.mkdir(parents=True, exist_ok=True)
+            split = folder / "pdm_pixel_split.spice"
+            split.write_text(f"* {candidate['name']} with switched nets at {value:g} fF, shares split\n"
+                             + core_text(candidate, wiring, "share"))
+            jobs += [(candidate["name"], corner, value, str(split), str(folder / corner)) for corner in corners]
+    results = {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for key, result in pool.map(run_fixed, jobs):
+            results[key] = result
+            print(f"{key[0]} {key[1]} at {key[2]:g} fF done", flush=True)
+    return candidates, results
+
+
+def supply_limit_ua(path=LIMITS):
+    """The specification's supply limit in uA, from the supply_current row of the locked limits."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"cannot read the specification's limits at {path}: {error}") from None
+    found = [row for row in rows if row.get("name") == "supply_current"]
+    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)) or found[0].get("unit") != "uA":
+        raise StudyError(f"{path} holds no single supply_current row with a max in uA")
+    return float(found[0]["max"])
+
+
+def fixed_table(candidates, values, corners, results):
+    """The supply at each fixed wiring of the switched nets, beside the charge a count that the row allows."""
+    limit = supply_limit_ua()
+    lines = [".. list-table:: Supply with every switched net at a fixed wiring", "   :header-rows: 1", "",
+             "   * - Candidate", "     - Switched nets", "     - Wiring a net (fF)", "     - Corner", "     - Counts",
+             "     - Charge a count (fC)", "     - Row allows (fC)", "     - Supply (uA)"]
+    for candidate in candidates:
+        for value in values:
+            for corner in corners:
+                result = results[(candidate["name"], corner, value)]
+                counts = result["share_counts"]
+                charge = sum(result[f"charge_{share}_fc"] for share in SHARES)
+                lines += [f"   * - {candidate['name']}", f"     - {len(candidate['notes']['switched'])}",
+                          f"     - {value:g}", f"     - {corner}", f"     - {counts:.0f}", f"     - {charge:.0f}",
+                          f"     - {limit * 100e-6 / counts * 1e9:.0f}",
+                          f"     - {charge * counts / 100e-6 * 1e-9:.3f}"]
+    return "\n".join(lines)
+
+
+def wiring_values(text):
+    """The list of fixed wirings given to --fixed-wiring, in fF."""
+    try:
+        values = [float(word) for word in text.split(",")]
+    except ValueError:
+        raise StudyError(f"--fixed-wiring takes fF values separated by commas, not '{text}'") from None
+    for value in values:
+        if not np.isfinite(value) or value < 0:
+            raise StudyError(f"--fixed-wiring: {value:g} fF is not a wiring, 0 or more")
+    return values
+
+
 def study(paths, corners, runs, workers):
     reference = read_candidate(REFERENCE)
     coefficients = fit_wiring(reference, read_netcap_table(NETCAP_TABLE))
@@ -399,6 +489,8 @@ def main():
     parser.add_argument("--workers", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     parser.add_argument("--by-device", metavar="CORNER",
                         help="instead of the study, split the charge a count by VDD device at this corner")
+    parser.add_argument("--fixed-wiring", metavar="FF,...",
+                        help="instead of the study, give every switched net each of these wirings and report the supply")
     arguments = parser.parse_args()
     paths = arguments.candidates or sorted(CANDIDATES.glob("*.spice"))
     corners = arguments.corners.split(",")
@@ -407,6 +499,20 @@ def main():
         print(f"sequencer study: unknown corners {unknown}")
         return 2
     started = time.time()
+    if arguments.fixed_wiring is not None:
+        try:
+            values = wiring_values(arguments.fixed_wiring)
+            candidates, results = fixed_study(paths, values, corners, Path(arguments.runs).resolve(), arguments.workers)
+        except StudyError as error:
+            print(f"sequencer study: {error}")
+            return 1
+        text = fixed_table(candidates, values, corners, results)
+        print(f"\n{text}\n\n{time.time() - started:.0f} s")
+        if arguments.out:
+            Path(arguments.out).write_text(f".. Generated by benches/sequencer_study.py --fixed-wiring "
+                                           f"{arguments.fixed_wiring} from {source_names(paths)}\n\n{text}\n")
+            print(f"wrote {arguments.out}")
+        return 0
     if arguments.by_device:
         if arguments.by_device not in supply_budget.CORNERS:
             print(f"sequencer study: unknown corner {arguments.by_device}")

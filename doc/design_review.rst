@@ -487,4 +487,6 @@ come from ``make test`` on the commit that added the SD and SP gap figure.
        met.
      - no: the packet is 217 to 318 ns after extraction and stays a stretch
        row; neither new candidate of the study shortens the comparator
-       delay
+       delay, and the three drawn attempts of ``lean_latch`` (the supply
+       budget document, section Drawn attempts) lengthen the packet to 316
+       to 506 ns

@@ -361,149 +361,317 @@ few switched nets, and each of them needs few loads and a short route. It
 also needs SPIKE's and PRE's routes kept near the 3 fF that the plan asks
 for, where the rule estimates 6.8 fF each for ``lean_latch``.
 
+Switched nets at a fixed wiring
+-------------------------------
+
+The study's estimates and the drawn attempts differ on every net. To see how
+much wiring the row leaves, whatever the drawing, the study can also give
+every switched net of a candidate one fixed wiring and report the supply.
+The candidate names its switched nets on its ``study switched:`` line; every
+other net keeps its estimate. The supply is the sum of the four shares over
+the share window. To rebuild the table (about 60 s on two cores), run::
+
+    python3 benches/sequencer_study.py benches/sequencers/committed.spice benches/sequencers/lean_latch.spice --fixed-wiring 0,3 --out doc/sequencer_fixed_wiring_table.rst
+
+.. include:: sequencer_fixed_wiring_table.rst
+
+The figures are from that command on the commit that added the option.
+"Row allows" is the specification's 1 uA times the frame over the counts.
+
+* With no wiring at all on its eleven switched nets, ``lean_latch`` draws
+  0.789, 0.659 and 0.944 uA. So its gates, drains and static branches alone
+  leave 0.06 uA at fast, which is about 5 fF of wiring in all at 3.63 V and
+  327 counts.
+* At the plan's 3 fF a net, ``lean_latch`` reads 1.031, 0.837 and 1.278 uA,
+  so it misses at tt and fast even if every net were drawn as the plan asks.
+  The committed sequencer reads 1.178, 0.936 and 1.497 uA there, and misses
+  at fast with no wiring at all (1.154 uA).
+* Each femtofarad of wiring on each of the eleven nets adds about 0.11 uA
+  at fast.
+
+A sequencer of this kind therefore meets the row only with less than about
+half a femtofarad of wiring a switched net, which no drawing in the template
+gives: the shortest switched net of attempt 1 (D1, one track and three
+stubs inside one strip) carries 2.3 fF.
+
 Drawn attempts
 --------------
 
 A drawn attempt puts a candidate sequencer into the floorplanned template
 and runs the whole sign-off on it after extraction. Each attempt is kept as a
 patch, not on the main line, until one of them meets the supply row and keeps
-every row that passes today.
+every row that passes today. All three draw ``lean_latch``, the study's best
+working candidate, with its 58 transistors.
 
 .. list-table:: Drawn attempts of a new sequencer
    :header-rows: 1
 
    * - Attempt
-     - Candidate
+     - What it changes
      - Patch
      - Landed
    * - 1
-     - ``lean_latch``
+     - ``lean_latch`` in the template, its seven latch-to-ramp nets on met3
+       lines
      - ``benches/sequencers/lean_latch_drawn.patch``
      - no: the timing bench has no figure at slow, and the supply row is
-       still missed
+       missed
+   * - 2
+     - 1, with the comparator's input device M3 moved beside its load, so
+       that CMP stays in the latch strip and OUT crosses instead, and the
+       dump sense D1K beside the ramp switch, so that R1 stays in the ramp
+       strip
+     - ``benches/sequencers/lean_latch_drawn_2.patch``
+     - no: the supply row is missed
+   * - 3
+     - 2, with every channel track at the least met1 width and every stub at
+       the least met2 width, widened to a via pad only where a stub or a
+       line lands
+     - ``benches/sequencers/lean_latch_drawn_3.patch``
+     - no: the supply row is missed
 
 To repeat an attempt, apply its patch to a copy of the project and run the
 sign-off there::
 
-    git apply benches/sequencers/lean_latch_drawn.patch
+    git apply benches/sequencers/lean_latch_drawn_3.patch
     make all
     signoff run signoff/pdm_pixel.toml
 
-The patch holds the schematic that ``xschem/from_spice.py`` wrote from the
+Each patch holds the schematic that ``xschem/from_spice.py`` wrote from the
 candidate, the floorplan and the LEF view. It also moves the capm.10 fault
 onto the ramp capacitor at the top row's left end, because the capacitor
 that the fault moves on the committed core has R1's line within its keep.
+A pytest case checks that each patch still applies to the project.
 
-Attempt 1 draws 58 transistors in 889.3 um2. DRC, LVS, pex, the LEF checks
-and capm.10 pass. The figures below come from one sign-off run of the
-patched copy of the commit that added the patch, on six cores (669 s of
-benches), and from ``make capm10`` and ``make netcap`` on the same copy:
+The figures below come from one sign-off run of each patched copy, and from
+``make capm10`` and ``make netcap`` on the same copy. Attempt 1 ran on the
+commit that added its patch (669 s of benches on six cores). Attempts 2 and 3
+ran on copies of b75b8dd, the parent of the commit that added their patches;
+that commit changes only the study's option, its tests, the candidates'
+switched-net lines and the documents (717 s and 635 s of benches on six
+cores). In every run DRC, LVS, pex, the LEF checks, capm.10 and both faults
+passed, and the only failing spec rows were those on the pending list.
+Attempt 2's run also failed the rebuilt check, because its copy's LEF view
+had not yet been copied from the build. Its patch holds the rebuilt view,
+which is the same file as attempt 3's, and attempt 3's run passed that check.
 
-.. list-table:: Attempt 1 after extraction, beside the committed core
+.. list-table:: Drawn attempts after extraction, tt, slow and fast
    :header-rows: 1
 
    * - Figure
-     - tt
-     - slow
-     - fast
-     - Committed core (tt, slow, fast)
+     - Committed core
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
    * - Supply (uA)
-     - 1.450
-     - 1.147
-     - 1.851
      - 1.59, 1.25, 2.05
+     - 1.450, 1.147, 1.851
+     - 1.552, 1.205, 2.007
+     - 1.471, 1.147, 1.898
    * - Count at the nominal code
-     - 226
-     - 183
-     - 272
      - 238, 194, 284
-   * - Overload margin (counts)
-     - 66
-     - 54
-     - 80
-     - 69, 59, 83
+     - 226, 183, 272
+     - 242, 193, 297
+     - 245, 196, 300
+   * - Charge a count (fC)
+     - 668, 644, 722
+     - 642, 627, 681
+     - 641, 624, 676
+     - 600, 585, 633
+   * - Charge a count that the row allows (fC)
+     - 420, 515, 352
+     - 442, 546, 368
+     - 413, 518, 337
+     - 408, 510, 333
    * - Comparator delay (ns)
-     - 226
-     - no figure
-     - 184.6
      - 152.5, 177.7, 132.3
+     - 226, no figure, 184.6
+     - 232.2, 291.5, 186.9
+     - 225.8, 268.0, 178.2
+   * - Dump Tres (ns)
+     -
+     - 115.8, no figure, 95.1
+     - 141.0, 161.3, 118.6
+     - 129.3, 148.8, 108.1
+   * - Precharge Tpre (ns)
+     -
+     - 39.3, no figure, 31.0
+     - 38.7, 46.9, 30.4
+     - 37.4, 45.5, 29.3
    * - Packet (ns)
-     - 383.5
-     - no figure
-     - 318.5
      - 261.8, 317.8, 216.9
-   * - Tres and Tpre (ns)
-     - 115.8, 39.3
-     - no figure
-     - 95.1, 31.0
-     -
+     - 383.5, no figure, 318.5
+     - 412.7, 506.2, 336.8
+     - 394.2, 464.7, 315.9
    * - SD to SP gap (ns)
-     - 0.87
-     - no figure
-     - 0.61
      - 0.13, 0.20, 0.09
+     - 0.87, no figure, 0.61
+     - 0.81, 1.22, 0.57
+     - 0.78, 1.18, 0.55
+   * - Overload margin (counts)
+     - 69, 59, 83
+     - 66, 54, 80
+     - 70, 57, 85
+     - 71, 57, 87
    * - SPIKE peak over VDD, runts
-     - 1.004, 0
-     - no figure
-     - 1.002, 0
      -
+     - 1.004 and 0 at tt and fast
+     - 1.001 and 0 at each corner
+     - 1.001 to 1.002 and 0 at each corner
+   * - fs sigma at tt, 30 samples (%)
+     - 3.27
+     - 4.01
+     - 4.84
+     - 4.87
+   * - Core area (um2)
+     - 863.7
+     - 889.3
+     - 891.1
+     - 891.1
+   * - Wiring of the eleven switched nets (fF)
+     -
+     - 83.6
+     - 84.5
+     - 75.3
 
-The fs sigma over 30 samples is 4.01 %, against 3.27 % for the committed
-core. At slow the timing post script found 22 settled SPIKE pulses, none of
-them after OUT crossed the trip level from the bench's DC sweep, so the
-timing rows have no figure there. In that run's slow waveform OUT swings
-from 0.809 to 0.970 V after 5 us, while the trip level is 0.825 V, so OUT
-dips only 16 mV below it after each dump. Whether the bench's trip
-definition or the attempt's short dump at slow is at fault is not decided.
+The charge a count is the supply times the 100 us frame over the count, and
+the charge that the row allows is 1 uA times the frame over the same count.
 
-The attempt saves 9 to 10 % of the committed core's supply, a third of what
-the schematic study predicted. Its drawn wiring is heavier than the study's
-estimate on most switched nets:
+At slow, attempt 1's timing post script found 22 settled SPIKE pulses, none
+of them after OUT crossed the trip level from the bench's DC sweep, so its
+timing rows have no figure there. In that run's slow waveform OUT swings from
+0.809 to 0.970 V after 5 us, while the trip level is 0.825 V, so OUT dips
+only 16 mV below it after each dump. Whether the bench's trip definition or
+the attempt's short dump at slow is at fault is not decided. Attempts 2 and 3
+dump for longer than attempt 1 (Tres 141 and 129 ns at tt against 116 ns),
+and the bench times them at every corner.
 
-.. list-table:: Wiring of attempt 1's switched nets (fF)
+The wiring of each switched net, from ``layout/netcap.py`` on each attempt's
+extracted core (fF):
+
+.. list-table:: Wiring of the switched nets after extraction (fF)
    :header-rows: 1
 
    * - Net
-     - Drawn
      - Study estimate
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
    * - D1B
-     - 17.2
      - 11.2
+     - 17.2
+     - 19.7
+     - 17.1
    * - CMP
+     - 6.0
      - 12.8
-     - 6.0
+     - 7.5
+     - 6.7
    * - Q
-     - 8.7
      - 7.8
+     - 8.7
+     - 10.3
+     - 8.9
    * - SPB
+     - 6.0
      - 7.9
-     - 6.0
+     - 10.0
+     - 8.8
    * - SPIKE
+     - 6.8
      - 7.4
-     - 6.8
+     - 7.8
+     - 7.3
    * - PRE
-     - 7.1
      - 6.8
+     - 7.1
+     - 7.7
+     - 7.0
    * - D2
+     - 3.4
      - 6.2
-     - 3.4
+     - 4.9
+     - 4.5
    * - R1
-     - 6.0
      - 3.4
+     - 6.0
+     - 5.8
+     - 5.1
    * - D2B
+     - 4.3
      - 5.0
      - 4.3
+     - 4.0
    * - R2
-     - 3.0
      - 3.4
+     - 3.0
+     - 3.0
+     - 2.9
    * - D1
-     - 2.3
      - 2.6
+     - 2.3
+     - 3.5
+     - 3.0
 
-The drawn wiring comes from ``layout/netcap.py`` on the attempt's extracted
-core, in the same run. Seven nets cross from the latch strip to the ramp
-strip on met3 lines. The template's channel router could fit them only with
-the latch rows spread by gaps of 0.8 to 1.2 um and with the lines placed at pads
-away from the fixed VB1, VBR, VB3 and SPIKE lines, which lengthens the tracks
-of D1B and CMP. A second attempt needs fewer crossing nets, not only fewer
-devices.
+What the attempts show:
+
+* **Moving a crossing moves wiring but does not remove it.** Attempt 2 took
+  5.3 fF off CMP and 0.2 fF off R1, but the latch channel grew from 9 to 11
+  track levels to make room for M3 and the OUT line, and Q, SPB, D1B and D1
+  gained 7.4 fF between them. Its charge a count is within 1 % of
+  attempt 1's. The lighter CMP and heavier D1B lengthened the dump
+  (Tres 141 ns against 116 ns at tt), so the count rose by 10 to 25 and the
+  supply with it.
+* **Narrow wiring is the one drawing lever that paid.** Attempt 3 cut the
+  switched nets' wiring by 11 % and the charge a count by 6 % against
+  attempt 2, with DRC and LVS clean. It still needs 633 fC a count at fast,
+  where the row allows 333 fC.
+* **The best supply** at every corner stays attempt 1's 1.450, 1.147 and
+  1.851 uA, because its count is the lowest. The lowest charge a count is
+  attempt 3's 600, 585 and 633 fC.
+* **The comparator delay** grows in all three attempts (178 to 292 ns
+  against 132 to 178 ns on the committed core), because the cycle latch puts
+  Q's gates and their wiring on the comparator's regenerating node, so the
+  packet row (DR-23) moves further from 250 ns.
+
+Out of reach
+------------
+
+The supply row is out of reach for a sequencer of this kind drawn in this
+template, at the analog core's present bias currents:
+
+1. Without any wiring on its eleven switched nets, ``lean_latch`` on the
+   schematic draws 0.944 uA at fast (section Switched nets at a fixed
+   wiring). Each femtofarad of wiring on each of those nets adds about
+   0.11 uA at fast, so the row holds only below about 0.5 fF a net. The
+   committed sequencer misses at fast with no wiring at all (1.154 uA).
+2. At the plan's 3 fF a net, ``lean_latch`` reads 1.031 and 1.278 uA at tt
+   and fast on the schematic, so even a drawing that met the plan's wiring
+   target everywhere would miss.
+3. Three drawn attempts brought the switched nets' wiring from 83.6 fF to
+   75.3 fF in all, 6.8 fF a net on average; the least is 2.9 fF (R2), and
+   SPIKE, which must reach SD and the port, carries 7.3 fF. The extracted
+   charge a count at fast fell from 681 to 633 fC against the 333 to 368 fC
+   that the row allows.
+4. The fixed part of the charge does not depend on the sequencer: on the
+   schematic at fast (section Charge by device), the static branches take
+   92 fC a count and the comparator 17 fC, and SPIKE's 10 fF column load
+   at 3.63 V takes 36 fC. Together that is 145 fC, about 40 % of what the
+   row allows at fast.
+
+Two other sequencers of the study fared no better on the schematic:
+``fed_ramps`` leaves runts, and a candidate with SPIKE as its own trip latch
+drew 586 fC a count at fast in a scratch run (a 15 us window at fast only).
+Two variants of ``lean_latch`` without a sense node's regeneration ran
+once at fast through the device split, from scratch candidates outside the
+project, and neither works. Without the dump sense's regenerating pull-down
+there was no SPIKE edge in the window; a likely cause is that SPB turns the
+ramp off as soon as D1B starts to fall, but the waveform was not examined.
+Without the end sense's regeneration, with the latch reset by R2 directly,
+the core ran at about 25 counts a microsecond.
+
+The levers that remain lie outside the sequencer: the static current of
+the integrator and the reference (MP1 and MP2), which the optimiser sets
+with the INL row and the trim reach (DR-19), and the count at fast, which
+the trim brings to full scale. The supply row therefore stays on the pending
+list with attempt 1's figures as the best, and these attempts as its record.

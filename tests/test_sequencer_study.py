@@ -1,5 +1,6 @@
 # Sequencer study: candidate reading, wiring rule, decks and charge by share
 
+import subprocess
 import sys
 
 import numpy as np
@@ -190,3 +191,80 @@ def test_garbled_device_currents_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(study, "run_ngspice", fake_ngspice)
     with pytest.raises(study.StudyError, match="columns"):
         study.run_devices(found, "fast", {}, tmp_path / "devices")
+
+
+SWITCHED = NOTES + "* study switched: SPIKE A\n"
+
+
+def test_fixed_wiring_sets_only_the_switched_nets(tmp_path):
+    found = study.read_candidate(write(tmp_path, candidate_text(BASIC, notes=SWITCHED)))
+    wiring = study.fixed_wiring(found, {"local": 1.0, "crossing": 2.0}, 0.5)
+    print(f"fixed {wiring}")
+    assert wiring["SPIKE"] == pytest.approx(0.5) and wiring["A"] == pytest.approx(0.5)
+    # B keeps its estimate of two local terminals
+    assert wiring["B"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("notes, value, message", [
+    (NOTES, 3.0, "no 'study switched:' line"),
+    (NOTES + "* study switched: SPIKE Z\n", 3.0, "not nets of the core"),
+    (SWITCHED, -0.01, "0 or more"),
+    (SWITCHED, float("nan"), "0 or more"),
+    (SWITCHED, "3", "0 or more"),
+])
+def test_bad_fixed_wiring_fails(tmp_path, notes, value, message):
+    found = study.read_candidate(write(tmp_path, candidate_text(BASIC, notes=notes)))
+    with pytest.raises(study.StudyError, match=message):
+        study.fixed_wiring(found, {"local": 1.0, "crossing": 2.0}, value)
+
+
+@pytest.mark.parametrize("text, values", [("0,3", [0.0, 3.0]), ("0", [0.0]), ("2.5,0", [2.5, 0.0])])
+def test_wiring_values_read(text, values):
+    assert study.wiring_values(text) == values
+
+
+@pytest.mark.parametrize("text", ["0,x", "", "3,-0.1", "inf"])
+def test_garbled_wiring_values_fail(text):
+    with pytest.raises(study.StudyError):
+        study.wiring_values(text)
+
+
+def test_supply_limit_from_the_locked_limits():
+    assert study.supply_limit_ua() == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("text", [
+    "[[spec]]\nname = 'supply_current'\nmax = 1.0\nunit = 'nA'\n",
+    "[[spec]]\nname = 'other'\nmax = 1.0\nunit = 'uA'\n",
+    "[[spec]]\nname = 'supply_current'\nmax = 'one'\nunit = 'uA'\n",
+    "[[spec\nname = ",
+])
+def test_bad_supply_limit_fails(tmp_path, text):
+    path = write(tmp_path, text, "limits.toml")
+    with pytest.raises(study.StudyError):
+        study.supply_limit_ua(path)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="cannot read"):
+        study.supply_limit_ua(tmp_path / "none.toml")
+
+
+def test_fixed_table_against_a_hand_calculation(tmp_path):
+    found = study.read_candidate(write(tmp_path, candidate_text(BASIC, notes=SWITCHED)))
+    shares = {f"charge_{share}_fc": value for share, value in zip(study.SHARES, (100.0, 80.0, 20.0, 200.0))}
+    text = study.fixed_table([found], [3.0], ["fast"], {("one", "fast", 3.0): {"share_counts": 200.0, **shares}})
+    print(text)
+    # 400 fC a count at 200 counts in 100 us is 0.800 uA, and 1 uA allows 500 fC a count at 200 counts
+    rows = [line.strip() for line in text.splitlines()[-8:]]
+    assert rows == ["* - one", "- 2", "- 3", "- fast", "- 200", "- 400", "- 500", "- 0.800"]
+
+
+@pytest.mark.parametrize("patch", sorted((ROOT / "benches/sequencers").glob("*.patch")), ids=lambda path: path.name)
+def test_drawn_attempt_patch_applies(patch):
+    # The header says what the patch is before its first diff
+    header = " ".join(patch.read_text().split("diff --git")[0].split())
+    assert header.startswith("Drawn attempt") and "This is not a fault." in header
+    done = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)
+    print(done.stderr)
+    assert done.returncode == 0

@@ -5,6 +5,7 @@
 * study output: SOA PB PC
 * study comparator: MP3
 * study static: MP1 MP2 NBS
+* study switched: SPIKE PRE CMP Q QB EN D1 D1B R1 R2 D2B
 
 .subckt pdm_core VDD VSS IN VB1 VBR VB3 FRST SPIKE
 XM1A OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'

@@ -6,6 +6,7 @@
 * study output: SA PA
 * study comparator: MP3
 * study static: MP1 MP2 NBS
+* study switched: SPIKE PRE CMP Q D1 D1B R1 R2 D2 D2B
 
 .subckt pdm_core VDD VSS IN VB1 VBR VB3 FRST SPIKE
 

@@ -6,6 +6,7 @@
 * study output: SOP PA
 * study comparator: MP3
 * study static: MP1 MP2 NBS
+* study switched: SPIKE PRE CMP Q SPB D1 D1B R1 R2 D2 D2B
 
 .subckt pdm_core VDD VSS IN VB1 VBR VB3 FRST SPIKE
 

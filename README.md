@@ -168,7 +168,7 @@ The extracted figures come from `make test` (`signoff run signoff/pdm_pixel.toml
 | pdm_core area | | | 863.7 um2 | 900 um2 |
 | wiring capacitance of the signal nets | | | 188.4 fF | |
 
-The wiring figure is the sum over the signal nets of `make netcap` on the same extraction, supplies excluded, with each coupling capacitor counted at both its nets; the placer-routed core before it carried 258.1 fF. The net capacitance document lists every net. The extracted pixel switches about 165 fF a count against 62 fF on the schematic, because the nets that cross between the latch and ramp strips (QB, D1B, EN, D2B) and SPIKE carry 7 to 14 fF each, and the comparator delay grows with the 5.1 fF on CMP. The timing bench now takes `vtrip_v` where CMP falls through mid-rail rather than where the trip flag does, because a trip flag that latches with the comparator (as in two of the study's candidates) has no static crossing. The rows marked "from the CMP trip" and the SD to SP gap come from `make test` on the commit that made that change, with the same core. At tt on the extracted netlist, halving the step to 1 ns left the fs count at 238 and moved the supply by 0.11 % and the timing figures by at most 0.5 %. `signoff/pending` carries each missed row with its figure and, for the supply, the three attempts.
+The wiring figure is the sum over the signal nets of `make netcap` on the same extraction, supplies excluded, with each coupling capacitor counted at both its nets; the placer-routed core before it carried 258.1 fF. The net capacitance document lists every net. The extracted pixel switches about 165 fF a count against 62 fF on the schematic, because the nets that cross between the latch and ramp strips (QB, D1B, EN, D2B) and SPIKE carry 7 to 14 fF each, and the comparator delay grows with the 5.1 fF on CMP. The timing bench now takes `vtrip_v` where CMP falls through mid-rail rather than where the trip flag does, because a trip flag that latches with the comparator (as in two of the study's candidates) has no static crossing. The rows marked "from the CMP trip" and the SD to SP gap come from `make test` on the commit that made that change, with the same core. At tt on the extracted netlist, halving the step to 1 ns left the fs count at 238 and moved the supply by 0.11 % and the timing figures by at most 0.5 %. `signoff/pending` carries each missed row with its figure. The supply row stands there as out of reach for the sequencers tried: three drawn attempts of a leaner sequencer (`lean_latch`) read at best 1.450, 1.147 and 1.851 uA after extraction, and on the schematic that sequencer meets the row at fast only with under about 0.5 fF of wiring on each of its eleven switched nets (supply budget document, sections Switched nets at a fixed wiring, Drawn attempts and Out of reach).
 
 ## Repository
 
