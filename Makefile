@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists gds lef views test unit capm10 signoff netcap release clean
+.PHONY: all netlists gds lef views test unit tables tables-check capm10 signoff netcap release clean
 
 all: netlists gds lef
 
@@ -50,10 +50,17 @@ build/lef/%.lef: build/gds/%.gds views/lef.tcl
 views: build/lef/pdm_pixel.lef
 	cp build/lef/pdm_pixel.lef views/pdm_pixel.lef
 
-test: unit capm10 signoff netcap
+test: unit tables-check capm10 signoff netcap
 
 unit: all
 	$(PYTHON) -m pytest -q --durations=0 --durations-min=1 tests
+
+# Device tables from the kit's models; the check regenerates them and compares with the committed ones
+tables:
+	$(PYTHON) -m atris tables
+
+tables-check:
+	$(PYTHON) -m atris tables --check
 
 signoff: all
 	signoff run signoff/pdm_pixel.toml

@@ -503,3 +503,31 @@ The run was ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit
 ended SIGNOFF OPEN (exit 0) after 1496 s of wall time and used 44.1
 core-minutes, of which ``signoff run`` took 1493 s and pytest (172 cases)
 142 s. The spec check took 1348 s of that.
+
+Device tables
+-------------
+
+``make test`` runs ``python3 -m atris tables --check``, which regenerates all
+30 device tables (18 transistor sweeps, three MIM sweeps and nine mismatch
+runs, one ngspice process each) and compares them with the committed ones.
+On the working tree of the commit that added them it took 87 s of wall time
+on six cores and 8.1 core-minutes (``time python3 -m atris tables --check
+--workers 6``), so about 4 minutes of wall time on two cores. The new pytest
+cases of the tables, the specification loader and the invariants took
+17 s together on one core, 14 s of it the CTIA step response in ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Core-minutes
+   * - ``atris tables --check``
+     - 8.1
+   * - pytest of the tables, the specification loader and the invariants
+     - 0.3
+   * - Added to a run
+     - 8.4
+
+The two-core run of the sequencer attempts' commit (below the budget in the
+closing record of that work) used about 53 core-minutes, so a run with the
+tables comes to about 62, under the 110 that two cores give in 60 minutes.

@@ -131,7 +131,10 @@ other covering tests or runs is built yet.
        such, and unit transistors remain for matching.
      - The vth testbench against the prediction, and a unit test where the
        table lookup approaches n Ut ln(r) at low inversion.
-     - no: the device tables and the vth testbench are not built yet
+     - partly: the device tables and their lookup are built, and
+       ``tests/test_tables.py`` checks the lookup against n Ut ln(r) within
+       5 % at 1 nA and its departure at 200 nA. The vth testbench is not
+       built yet
    * - DR-9
      - The CTIA time constant is about 2.5 times its budget.
      - With the real loads (97 fF photodiode, 24 fF Creset and the M1 gate at
@@ -145,8 +148,9 @@ other covering tests or runs is built yet.
        comparator delay at the largest count of every corner.
      - A unit test of the time-constant formula against a schematic step
        response at one point, and the fs testbench at the slow corner.
-     - partly: the fs testbench runs at the slow corner. The unit test of the
-       time constant is not built yet.
+     - yes: the fs testbench runs at the slow corner, and
+       ``tests/test_invariants.py`` holds the formula (57.1 ns) to an ngspice
+       step response of the CTIA at tt (52.0 ns) within 15 %
    * - DR-10
      - The supply current exceeds 1 uA at the largest trim code.
      - At code 63 the branches draw 200 + 200 + 396 nA, and about 50 fF of

@@ -1,0 +1,1 @@
+# ATRIS sizing tool
