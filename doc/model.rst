@@ -1,0 +1,115 @@
+Pixel model
+===========
+
+ATRIS predicts the pixel's figures from the device tables and the sizes that
+the schematic carries, so that a change of size shows in the predictions
+before anything is drawn. The model does not size the pixel yet. It reads
+the present sizes from the core's netlist and predicts the threshold, the
+packet and the trim at every corner. To rebuild the predictions, run::
+
+    make netlists
+    python3 -m atris predict
+
+The command reads ``specs/pdm_pixel.yaml``, the core netlist
+(``build/netlist/pdm_core.spice``), the nominal code and bias currents of
+``benches/fs.sp`` and the tables in ``tables/``, and writes
+``design/pdm_pixel/predictions.yaml``.
+
+How each figure is predicted
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How the model gets it
+   * - ``vth_v``
+     - TH - IN: the VGS of the M2 stack at I2 less the VGS of the M1 units
+       at I1, each read from the nfet table of the corner's process and
+       temperature at its real size and current. The stack is read as one
+       device as long as its units together (at most the table's 8 um, at
+       the same current a square).
+   * - ``creset_ff``
+     - The kit's MIM area and edge capacitance at the corner's capacitor
+       corner (``camimc`` and ``cpmimc`` of its r+c file), with the edge term
+       moved by the difference that the typical MIM table shows.
+   * - ``fs_count_ideal_nominal``
+     - Tframe * Isens / (Creset * Vth) at the nominal code.
+   * - ``trim_code``
+     - The code whose ideal count, with the corner's process and capacitors
+       at 27 C, lies nearest 255. Codes below the nominal one raise I1 and
+       codes above it raise I2, by 8^(1/63) a code, as the fs bench does.
+   * - ``fs_count_ideal_trimmed``
+     - The ideal count at that code, at the corner's temperature.
+   * - ``static_ua_nominal``
+     - I1 + I2 at the nominal code. The comparator and keeper currents are
+       not in it.
+
+The ideal count leaves out the dump and precharge residues, the CTIA's
+finite gain and the charge injection. On the schematic these make the count
+324 at tt where the ideal packet gives 233 to 241 counts, because the short dump
+leaves about a third of the packet undelivered (README, Known misses).
+
+Checks
+------
+
+``tests/test_model.py`` holds the threshold to a second simulation: an
+ngspice operating point of the six M1 units and the five-unit M2 stack at
+160 and 100 nA at tt and 27 C (``tests/cases/vth/reference.sp``) gives
+179.3 mV, and the tables give 173.5 mV, within the 5 % that the case allows.
+Reading the stack as one short unit at five times the current gave 169.2 mV,
+6 % low, so the model reads it at the long length. The case also checks that
+the threshold tends to n Ut ln(a b) at small currents, that the trim code
+falls when Creset grows and rises when it shrinks, and that the model's
+typical Creset agrees with the MIM table within 1 %.
+
+Predictions of the present core
+-------------------------------
+
+The predictions come from ``python3 -m atris predict`` on the commit that
+added the model. The extracted counts and codes come from the sign-off run
+and the supply budget table of the floorplanned core (supply budget
+document, section Cases after extraction).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vth (mV)
+     - Creset (fF)
+     - Ideal count, nominal code
+     - Extracted count, nominal code
+     - Predicted over extracted
+     - Predicted trim code
+     - Extracted trim code
+   * - tt
+     - 173.5
+     - 23.9
+     - 240.7
+     - 238
+     - 1.01
+     - 27
+     - 23
+   * - slow
+     - 193.8
+     - 28.6
+     - 180.5
+     - 194
+     - 0.93
+     - 12
+     - 6
+   * - fast
+     - 162.5
+     - 19.4
+     - 316.9
+     - 284
+     - 1.12
+     - 43
+     - 37
+
+Every count lies within the 0.75 to 1.33 that ``atris compare`` will ask,
+and every code within its six codes, but with no margin at slow and fast.
+The extracted core counts below the ideal count at tt and fast and above it
+at slow. Its wiring on X adds about 4 fF to Creset, which lowers the count,
+and its unsettled dump raises it. The residue terms are the next part of the
+model.
