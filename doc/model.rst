@@ -5,7 +5,7 @@ ATRIS predicts the pixel's figures from the device tables and the sizes that
 the schematic carries, so that a change of size shows in the predictions
 before anything is drawn. The model does not size the pixel yet. It reads
 the present sizes from the core's netlist and predicts the threshold, the
-packet and the trim at every corner. To rebuild the predictions, run::
+packet and the trim at every corner, and the count's mismatch at tt. To rebuild the predictions, run::
 
     make netlists
     python3 -m atris predict
@@ -62,6 +62,50 @@ Reading the stack as one short unit at five times the current gave 169.2 mV,
 the threshold tends to n Ut ln(a b) at small currents, that the trim code
 falls when Creset grows and rises when it shrinks, and that the model's
 typical Creset agrees with the MIM table within 1 %.
+
+Mismatch
+--------
+
+The model folds the count's mismatch at tt and the nominal code from the
+Pelgrom coefficients of the device tables (a device, as the tables give
+them) and the gate areas of the netlist. Each term is its sigma times its
+sensitivity of the count from ``atris/invariants.py``.
+
+.. list-table:: Mismatch of the full-scale count at tt, present sizes
+   :header-rows: 1
+
+   * - Contributor
+     - Sigma of the contributor
+     - Sensitivity
+     - Sigma of the count (%)
+   * - M1 (six 2/2 units) against M2 (five 2/2 units)
+     - 11.9 mV um over the root of 24 and 20 um2 together, 3.6 mV
+     - 1/Vth
+     - 2.08
+   * - I2/I1: MP1, MP2 and the two periphery branches, 0.42/8 each
+     - 11.4 mV um over 3.36 um2 a device, times gm/ID at I1 and I2
+     - n Ut/Vth
+     - 2.03
+   * - Creset, 3.3 um a side
+     - 2.91 % um over 3.3 um
+     - 1
+     - 0.88
+   * - M1 against M3 (0.42/2)
+     - 11.9 mV um over the root of 24 and 0.84 um2 together
+     - 1/(Vth times 255)
+     - 0.03
+   * - Folded
+     -
+     -
+     - 3.04
+
+The signoff run of the floorplanned core measured 3.27 % over 30 samples,
+whose own uncertainty is about 13 %, so the two agree. Charge injection and
+the spread of Tres are not folded yet. The mirrors run at inversion
+coefficients of about 6 and 9, where gm/ID is 5.6 and 4.5 /V, so each mirror
+device adds 2.8 to 3.5 % of current spread, and the bias ratio's share is as
+large as the matched pair's. The fs_sigma row (3 %) needs the matched area of M1 and M2
+and a longer or wider mirror, which is the optimiser's choice.
 
 Predictions of the present core
 -------------------------------

@@ -152,3 +152,29 @@ def test_bad_spec_fails_the_command(tmp_path):
                                    tables=str(tables.TABLES), out=str(tmp_path / "predictions.yaml"))
     assert model.run(arguments) == 1
     assert not (tmp_path / "predictions.yaml").exists()
+
+
+def test_mismatch_terms_against_a_hand_calculation():
+    # M1 against M2: the table's coefficient a device over the root of 1/24 + 1/20 um2, over Vth
+    sizes, bench = model.read_sizes(), model.bench_parameters()
+    spread = model.mismatch(sizes, bench)
+    print(spread.split())
+    pairs = tables.read_table(ROOT / "tables/pairs_nfet_tt.csv")
+    single = tables.pelgrom(pairs)[0] / np.sqrt(2)
+    vth = model.threshold(tables.read_table(ROOT / "tables/nfet_tt_27.csv"), sizes, 160e-9, 100e-9)
+    assert spread.terms["m1_m2"] == pytest.approx(single * np.sqrt(1 / 24 + 1 / 20) / vth, rel=1e-6)
+    mim = tables.pelgrom(tables.read_table(ROOT / "tables/pairs_mim_tt.csv"), relative=True)[0] / np.sqrt(2)
+    assert spread.terms["creset"] == pytest.approx(mim / 3.3, rel=1e-6)
+
+
+@pytest.mark.parametrize("m1_units, dominant", [(2, "m1_m2"), (12, "bias_ratio")])
+def test_mismatch_names_the_larger_term_in_either_order(m1_units, dominant):
+    sizes = dict(SIZES, m1=(m1_units, 2.0, 2.0), m2=(m1_units, 2.0, 2.0))
+    spread = model.mismatch(sizes, BENCH)
+    print(m1_units, spread.split())
+    assert spread.dominant == dominant
+
+
+def test_mismatch_without_pair_tables_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="no table"):
+        model.mismatch(SIZES, BENCH, tmp_path)
