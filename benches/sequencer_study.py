@@ -308,6 +308,76 @@ def vdd_devices(candidate):
     return [name for name, (model, nets) in candidate["devices"].items() if draws_from_vdd(model, nets)]
 
 
+def extracted_shares(text):
+    """An extracted pdm_core with each VDD transistor on its share's supply, and the share of each device.
+
+    Extraction renames the devices, so each pfet on VDD is classed by what its channel reaches through
+    series pfets: a gate on VB1 or VBR, or VB3 feeding vbn, is static, VB3 feeding CMP is the comparator,
+    a chain that ends on SPIKE or PRE is the output, and everything else is the sequencer."""
+    lines = joined_lines(text)
+    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)^\.subckt\s+pdm_core\b", line)]
+    if len(starts) != 1:
+        raise StudyError("the extracted netlist holds no single .subckt pdm_core")
+    end = next((index for index in range(starts[0], len(lines)) if re.match(r"(?i)^\.ends", lines[index])), None)
+    if end is None:
+        raise StudyError("the extracted pdm_core has no .ends")
+    transistors = {}
+    for index in range(starts[0] + 1, end):
+        words = lines[index].split()
+        if words and words[0].upper().startswith("X") and len(words) > 5 and "fet_g5v0d10v5" in words[5]:
+            transistors[index] = (words[5], [net.upper() for net in words[1:5]])
+    if not transistors:
+        raise StudyError("the extracted pdm_core holds no 5 V transistors")
+
+    def channel_nodes(node):
+        return [(index, nets) for index, (model, nets) in transistors.items() if node in (nets[0], nets[2])]
+
+    def reach(index, node, seen):
+        """Nodes that a pfet chain reaches from node, through pfets that touch it alone."""
+        found = {node}
+        users = channel_nodes(node)
+        if node in ("VDD", "VSS") or len(users) != 2:
+            return found
+        for other, nets in users:
+            if other != index and other not in seen and "pfet" in transistors[other][0]:
+                onward = nets[2] if nets[0] == node else nets[0]
+                found |= reach(other, onward, seen | {index})
+        return found
+
+    shares = {}
+    for index, (model, nets) in transistors.items():
+        if "pfet" not in model or "VDD" not in (nets[0], nets[2]):
+            continue
+        node = nets[2] if nets[0] == "VDD" else nets[0]
+        reached, gate = reach(index, node, {index}), nets[1]
+        if gate in ("VB1", "VBR") or (gate == "VB3" and "VBN" in reached):
+            shares[index] = "static"
+        elif gate == "VB3" and "CMP" in reached:
+            shares[index] = "comparator"
+        elif reached & {"SPIKE", "PRE"}:
+            shares[index] = "output"
+        else:
+            shares[index] = "sequencer"
+    if "static" not in shares.values() or "output" not in shares.values():
+        raise StudyError("no static or no output device found on VDD in the extracted pdm_core")
+
+    # Put each VDD terminal of a classed pfet on its share's supply
+    for index, share in shares.items():
+        words = lines[index].split()
+        words[1:5] = [f"vdd_{share}" if net.upper() == "VDD" and position != 3 else net
+                      for position, net in enumerate(words[1:5])]
+        lines[index] = " ".join(words)
+    lines[end:end] = [f"Vshare_{share} VDD vdd_{share} 0" for share in SHARES]
+    body = "\n".join(lines[starts[0]:end + len(SHARES) + 1])
+    return body + "\n" + PIXEL, {share: sum(1 for value in shares.values() if value == share) for share in SHARES}
+
+
+def run_extracted(job):
+    """Charge a count by share of an extracted core at one corner."""
+    name, corner, netlist, folder = job
+    return (name, corner), run_shares((name, corner, netlist, folder))
+
+
 def run_devices(candidate, corner, wiring, folder):
     """Charge a count of every VDD device, from the share window with each device on its own source."""
     folder = Path(folder)
@@ -407,6 +477,54 @@ def fixed_table(candidates, values, corners, results):
     return "\n".join(lines)
 
 
+def extracted_study(sources, corners, runs, workers):
+    """Charge a count by share of each named extracted core at each corner."""
+    jobs = []
+    for name, path in sources:
+        if not Path(path).is_file():
+            raise StudyError(f"no extracted netlist at {path}")
+        body, counts = extracted_shares(Path(path).read_text())
+        folder = runs / f"extracted_{name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        split = folder / "pdm_pixel_split.spice"
+        split.write_text(f"* {name}: the extracted core from {path}, shares split\n{body}")
+        print(f"{name}: {counts} pfets on VDD by share", flush=True)
+        jobs += [(name, corner, str(split), str(folder / corner)) for corner in corners]
+    results = {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for key, result in pool.map(run_extracted, jobs):
+            results[key] = result
+            print(f"{key[0]} {key[1]} shares done", flush=True)
+    return results
+
+
+def extracted_table(names, corners, results):
+    """Charge a count by share after extraction, with the supply that it makes."""
+    lines = [".. list-table:: Charge a count by share after extraction", "   :header-rows: 1", "",
+             "   * - Core", "     - Corner", "     - Counts", "     - Static (fC)", "     - Output (fC)",
+             "     - Comparator (fC)", "     - Sequencer (fC)", "     - Supply (uA)"]
+    for name in names:
+        for corner in corners:
+            result = results[(name, corner)]
+            counts = result["share_counts"]
+            charge = [result[f"charge_{share}_fc"] for share in SHARES]
+            lines += [f"   * - {name}", f"     - {corner}", f"     - {counts:.0f}"]
+            lines += [f"     - {value:.1f}" for value in charge]
+            lines.append(f"     - {sum(charge) * counts / 100e-6 * 1e-9:.3f}")
+    return "\n".join(lines)
+
+
+def named_netlists(pairs):
+    """NAME=NETLIST pairs of --extracted."""
+    found = []
+    for pair in pairs:
+        name, _, path = pair.partition("=")
+        if not name or not path or not re.fullmatch(r"[A-Za-z0-9_]+", name):
+            raise StudyError(f"--extracted takes NAME=NETLIST, not '{pair}'")
+        found.append((name, path))
+    return found
+
+
 def wiring_values(text):
     """The list of fixed wirings given to --fixed-wiring, in fF."""
     try:
@@ -489,6 +607,8 @@ def main():
     parser.add_argument("--workers", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     parser.add_argument("--by-device", metavar="CORNER",
                         help="instead of the study, split the charge a count by VDD device at this corner")
+    parser.add_argument("--extracted", metavar="NAME=NETLIST", nargs="+",
+                        help="instead of the study, split the charge a count of extracted pdm_core netlists by share")
     parser.add_argument("--fixed-wiring", metavar="FF,...",
                         help="instead of the study, give every switched net each of these wirings and report the supply")
     arguments = parser.parse_args()
@@ -499,6 +619,21 @@ def main():
         print(f"sequencer study: unknown corners {unknown}")
         return 2
     started = time.time()
+    if arguments.extracted:
+        try:
+            sources = named_netlists(arguments.extracted)
+            results = extracted_study(sources, corners, Path(arguments.runs).resolve(), arguments.workers)
+        except StudyError as error:
+            print(f"sequencer study: {error}")
+            return 1
+        text = extracted_table([name for name, _ in sources], corners, results)
+        print(f"\n{text}\n\n{time.time() - started:.0f} s")
+        if arguments.out:
+            Path(arguments.out).write_text(".. Generated by benches/sequencer_study.py --extracted "
+                                           + " ".join(f"{name}=NETLIST" for name, _ in sources)
+                                           + " from the signoff extraction of each core\n\n" + text + "\n")
+            print(f"wrote {arguments.out}")
+        return 0
     if arguments.fixed_wiring is not None:
         try:
             values = wiring_values(arguments.fixed_wiring)

@@ -634,6 +634,68 @@ What the attempts show:
   Q's gates and their wiring on the comparator's regenerating node, so the
   packet row (DR-23) moves further from 250 ns.
 
+Charge by share after extraction
+--------------------------------
+
+The study can also split the charge a count of an extracted core by share.
+Extraction renames the devices, so each pfet on VDD is classed by what its
+channel reaches: a gate on VB1 or VBR, or VB3 feeding vbn, is static, VB3
+feeding CMP is the comparator, a chain that ends on SPIKE or PRE is the
+output, and every other pfet is the sequencer. The core runs inside the
+study's pixel with the kit's photodiode, over the share window. After
+``make test``, or a sign-off run of an attempt's patched copy, run::
+
+    python3 benches/sequencer_study.py --extracted committed=build/signoff/pdm_pixel/netlists/pdm_core.spice --out doc/sequencer_extracted_table.rst
+
+The table below came from that command on two netlists at once (10 s on
+six cores): the committed core's, from the two-core CI run of the commit
+that recorded attempts 2 and 3 (790365a), and attempt 3's, from its sign-off
+run.
+
+.. include:: sequencer_extracted_table.rst
+
+The shares add up to 1.598, 1.255 and 2.036 uA for the committed core and
+1.472, 1.151 and 1.881 uA for attempt 3, within 1 % of the full frames of
+the fs bench (1.59, 1.25 and 2.05 uA, and 1.471, 1.147 and 1.898 uA), so the
+split accounts for the whole supply.
+
+.. list-table:: The fast corner after extraction against the plan's budget (fC a count)
+   :header-rows: 1
+
+   * - Share
+     - Plan, fast corner's code
+     - Committed core, 284 counts
+     - Attempt 3, 300 counts
+   * - Static branches
+     - 120
+     - 100
+     - 95
+   * - SPIKE and PRE drivers
+     - 70
+     - 131
+     - 125
+   * - Comparator
+     - 20
+     - 28
+     - 14
+   * - Sequencer
+     - 140
+     - 457
+     - 394
+   * - Margin
+     - 40
+     -
+     -
+   * - Sum
+     - 390
+     - 716
+     - 627
+
+The static and comparator shares sit within the plan. The output share is
+nearly twice the plan's: SPIKE and PRE together switch about 36 fF a count
+at 3.63 V with their drawn routes and loads, against the plan's 20 fF. The
+sequencer's share is three times the plan's even in the best drawn attempt.
+
 Out of reach
 ------------
 

@@ -268,3 +268,57 @@ def test_drawn_attempt_patch_applies(patch):
     done = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)
     print(done.stderr)
     assert done.returncode == 0
+
+
+EXTRACTED = """* pdm_core, extracted by Magic
+.subckt pdm_core VDD VSS IN VB1 VBR VB3 FRST SPIKE
+X0 VDD VB3 cmp VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2
+X1 out VB1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8
+X2 VDD VBR th VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8
+X3 so1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+X4 SPIKE qb so1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+X5 VDD en d1b VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+X6 d1b en VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+Cw0 SPIKE VSS 1e-15
+.ends
+"""
+
+
+def test_extracted_devices_go_to_their_shares():
+    body, counts = study.extracted_shares(EXTRACTED)
+    print(body)
+    assert counts == {"static": 2, "output": 1, "comparator": 1, "sequencer": 1}
+    assert "X0 vdd_comparator VB3 cmp VDD" in body and "X3 so1 d1 vdd_output VDD" in body
+    assert "X5 vdd_sequencer en d1b VDD" in body and "X6 d1b en VSS VSS" in body
+    assert body.count("Vshare_") == len(study.SHARES) and "Cw0 SPIKE VSS 1e-15" in body
+
+
+@pytest.mark.parametrize("text, message", [
+    (EXTRACTED.replace(".subckt pdm_core", ".subckt other"), "no single"),
+    (EXTRACTED.replace(".ends\n", ""), "no .ends"),
+    (EXTRACTED.replace("VB1 VDD VDD", "q VDD VDD").replace("VDD VBR th", "VDD q th"), "no static"),
+    ("* empty\n.subckt pdm_core VDD VSS\nCw0 a VSS 1e-15\n.ends\n", "no 5 V transistors"),
+])
+def test_bad_extracted_core_fails(text, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.extracted_shares(text)
+
+
+@pytest.mark.parametrize("pairs", [["committed"], ["=/tmp/x.spice"], ["a b=/tmp/x.spice"], ["core="]])
+def test_garbled_extracted_names_fail(pairs):
+    with pytest.raises(study.StudyError, match="NAME=NETLIST"):
+        study.named_netlists(pairs)
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="no extracted netlist"):
+        study.extracted_study([("core", str(tmp_path / "none.spice"))], ["tt"], tmp_path, 1)
+
+
+def test_extracted_table_against_a_hand_calculation():
+    result = {"share_counts": 250.0, "charge_static_fc": 100.0, "charge_output_fc": 80.0,
+              "charge_comparator_fc": 20.0, "charge_sequencer_fc": 200.0}
+    text = study.extracted_table(["core"], ["fast"], {("core", "fast"): result})
+    # 400 fC a count at 250 counts in 100 us is 1.000 uA
+    assert [line.strip() for line in text.splitlines()[-8:]] == [
+        "* - core", "- fast", "- 250", "- 100.0", "- 80.0", "- 20.0", "- 200.0", "- 1.000"]
