@@ -7,6 +7,7 @@ import sys
 COMMANDS = {
     "tables": ("atris.tables", "characterise the kit's 5 V devices and MIM capacitor into tables/*.csv"),
     "spec": ("atris.spec", "read and check a specification file"),
+    "size": ("atris.size", "search the matched devices for the least area that meets the model's constraints"),
     "predict": ("atris.model", "predict the pixel's threshold, counts, trim codes and static current at the present sizes"),
 }
 

@@ -1,5 +1,6 @@
 # Pixel model at the present sizes
 
+import functools
 import os
 import re
 import time
@@ -28,6 +29,13 @@ class ModelError(Exception):
 
 
 # Inputs
+
+@functools.lru_cache(maxsize=None)
+def table(path):
+    """A device table, read once a run, since the sizing search reads the same few many times."""
+    return tables.read_table(path)
+
+
 
 def read_sizes(path=NETLIST):
     """Unit counts and sizes of the matched devices and the capacitors, from the core's netlist."""
@@ -98,7 +106,7 @@ def mim_capacitance(width, length, corner, edge_offset):
 
 def edge_offset(folder):
     """The typical table's edge term less the kit's typical cpmimc."""
-    fit = tables.capacitance_fit(tables.read_table(Path(folder) / "mim_tt.csv"))
+    fit = tables.capacitance_fit(table(Path(folder) / "mim_tt.csv"))
     return fit["edge_f_um"] - capacitor_parameters("typical")[1]
 
 
@@ -123,11 +131,23 @@ def threshold(rows, sizes, i1, i2):
     return reference - tables.vgs_at(rows, width1, length1, i1 / count1)
 
 
+@functools.lru_cache(maxsize=None)
+def single_pelgrom(path, relative):
+    """Pelgrom coefficient of one device, the pair difference's over the root of 2."""
+    return tables.pelgrom(table(path), relative=relative)[0] / np.sqrt(2)
+
+
+@functools.lru_cache(maxsize=None)
+def slope_factor(path, celsius):
+    """Weak-inversion n of the table's 4/8 device."""
+    return tables.device_figures(table(path), celsius, 4.0, 8.0)["n"]
+
+
 def corner_rows(folder, process, celsius):
-    return tables.read_table(Path(folder) / f"nfet_{process}_{celsius}.csv")
+    return table(Path(folder) / f"nfet_{process}_{celsius}.csv")
 
 
-def predict(spec, sizes, bench, folder=tables.TABLES):
+def predict(spec, sizes, bench, folder=tables.TABLES, mirror=(0.42, 8.0)):
     """Vth, Creset, the ideal count at the nominal code, the trim code and the static current at every corner,
     and the count's mismatch sigma with its terms at tt."""
     offset = edge_offset(folder)
@@ -155,7 +175,7 @@ def predict(spec, sizes, bench, folder=tables.TABLES):
             "fs_count_ideal_trimmed": round(frame_charge / (creset * trimmed), 1),
             "static_ua_nominal": round((i1 + i2) * 1e6, 4),
         }
-    spread = mismatch(sizes, bench, folder)
+    spread = mismatch(sizes, bench, folder, mirror)
     figures["tt"]["fs_sigma"] = round(spread.total, 5)
     figures["tt"].update({f"fs_sigma_{name}": round(value, 5) for name, value in spread.terms.items()})
     return figures
@@ -178,13 +198,13 @@ def mismatch(sizes, bench, folder=tables.TABLES, mirror=(0.42, 8.0)):
     since the model has no term for them yet."""
     folder = Path(folder)
     process, celsius = "tt", 27
-    single = {device: tables.pelgrom(tables.read_table(folder / f"pairs_{device}_{process}.csv"),
-                                     relative=device == "mim")[0] / np.sqrt(2) for device in ("nfet", "pfet", "mim")}
+    single = {device: single_pelgrom(folder / f"pairs_{device}_{process}.csv", device == "mim")
+              for device in ("nfet", "pfet", "mim")}
     nfets = corner_rows(folder, process, celsius)
-    pfets = tables.read_table(folder / f"pfet_{process}_{celsius}.csv")
+    pfets = table(folder / f"pfet_{process}_{celsius}.csv")
     i1, i2 = bias_currents(bench["code_nominal"], bench)
     vth = threshold(nfets, sizes, i1, i2)
-    n = tables.device_figures(nfets, celsius, 4.0, 8.0)["n"]
+    n = slope_factor(folder / f"nfet_{process}_{celsius}.csv", celsius)
 
     # Gate areas of the matched devices
     count1, width1, length1 = sizes["m1"]

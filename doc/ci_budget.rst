@@ -528,6 +528,16 @@ cases of the tables, the specification loader and the invariants took
    * - Added to a run
      - 8.4
 
-The two-core run of the sequencer attempts' commit (below the budget in the
-closing record of that work) used about 53 core-minutes, so a run with the
-tables comes to about 62, under the 110 that two cores give in 60 minutes.
+The last run before the tables, ``bash .ci/run`` on a clean clone of
+790365a under ``env -i`` with an empty HOME and ``taskset -c 0,1``, took
+28 min 17 s of wall time and 50.2 core-minutes, so a run with the tables
+comes to about 59 core-minutes, under the 110 that two cores give in 60
+minutes.
+
+Pixel model and sizing search
+-----------------------------
+
+The model's pytest cases take about 20 s, most of it the ngspice operating
+point of the reference pair, and the sizing search's about 55 s, most of it
+the case that reruns the whole search to check the committed sizes. Together
+they add about 1.3 core-minutes to a run.

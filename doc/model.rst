@@ -3,7 +3,9 @@ Pixel model
 
 ATRIS predicts the pixel's figures from the device tables and the sizes that
 the schematic carries, so that a change of size shows in the predictions
-before anything is drawn. The model does not size the pixel yet. It reads
+before anything is drawn. A first sizing search uses the same model for the
+matched devices (section Sizing search), but its sizes do not reach the
+schematic or the layout yet. It reads
 the present sizes from the core's netlist and predicts the threshold, the
 packet and the trim at every corner, and the count's mismatch at tt. To rebuild the predictions, run::
 
@@ -157,3 +159,52 @@ The extracted core counts below the ideal count at tt and fast and above it
 at slow. Its wiring on X adds about 4 fF to Creset, which lowers the count,
 and its unsettled dump raises it. The residue terms are the next part of the
 model.
+
+Sizing search
+-------------
+
+``python3 -m atris size`` searches the matched devices for the least drawn
+area that meets the model's constraints, and writes
+``design/pdm_pixel/sizes.yaml``. It took 51 s on one core::
+
+    python3 -m atris size
+
+.. list-table:: Search grid
+   :header-rows: 1
+
+   * - Variable
+     - Values
+   * - M1 and M2 unit W (um)
+     - 1, 1.5, 2, 3 and 4
+   * - M1 and M2 unit L (um)
+     - 1, 2, 3 and 4
+   * - M1 units in parallel
+     - 3 to 8
+   * - M2 units in series
+     - 2 to 6
+   * - MP1 and MP2, and the periphery branches with them (W/L, um)
+     - 0.42, 0.84 or 1.26 by 4 or 8
+
+A candidate's area is the sum of the outlines that ``layout/primitives.py``
+draws for M1 as fingers, M2 as a stack and the two mirrors. The search
+tries the candidates in order of area and takes the first that meets every
+constraint:
+
+- the folded mismatch at tt is at most the specification's target of 2.4 %,
+- the ideal count at the nominal code at tt lies in 217 to 293,
+- every corner's trim code lies at least four codes inside the range, and
+- every corner's ideal count at its trim code lies in 217 to 293.
+
+A case just past each constraint is in ``tests/test_size.py``, and a case
+checks that the committed ``sizes.yaml`` is what the search writes.
+
+On the commit that added it, the search chose M1 of eight 4/2 units, M2 of
+six 4/2 units and mirrors of 0.84/8. The folded sigma is 2.39 % (M1 against
+M2 1.21 %, the mirrors 1.86 %, Creset 0.88 %), with trim codes of 19, 5 and
+39 at tt, slow and fast. These devices take 234 um2 against 135 um2 at the
+present sizes, so the core would grow by about 100 um2 unless they fit in
+the rows' free ends. The fold leaves out charge injection and the spread of
+Tres, and the counts leave out the residues, so the true sigma is higher and
+the search is a lower bound on the matched area. The sizes are not written
+into the schematic or the layout yet, so the signed-off pixel keeps its
+present sizes.
