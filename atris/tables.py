@@ -33,6 +33,7 @@ PAIR_CURRENT = 100e-9
 THRESHOLD_DENSITY = 1e-9
 MIM_PAIR_SIDES = (2.0, 4.0, 8.0)
 PAIRS = 100
+CHUNK = 100
 SEED = 17
 KIT_PELGROM = {"nfet": 8.2e-3, "pfet": 12e-3, "mim": 0.47e-2}
 
@@ -132,8 +133,8 @@ def mim_pair_deck(process, library, seed=SEED):
                 probes.append(f"imag(i(vm_{name}))")
     lines += [".control", "set num_threads=1", f"ac lin 1 {MIM_FREQUENCY:g} {MIM_FREQUENCY:g}"]
     # Write in chunks, since ngspice limits the length of one command line
-    for start in range(0, len(probes), 100):
-        lines.append(f"wrdata mimpairs_{start // 100}.txt {' '.join(probes[start:start + 100])}")
+    for start in range(0, len(probes), CHUNK):
+        lines.append(f"wrdata mimpairs_{start // CHUNK}.txt {' '.join(probes[start:start + CHUNK])}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -202,10 +203,11 @@ def pair_job(job):
     folder = Path(runs) / f"pairs_{device}_{process}"
     if device == "mim":
         run_ngspice(folder, mim_pair_deck(process, library))
-        chunks = [read_columns(path, len(np.loadtxt(path, ndmin=2)[0]) // 2)[1][0]
-                  for path in sorted(folder.glob("mimpairs_*.txt"), key=lambda path: int(path.stem.split("_")[1]))]
-        values = np.abs(np.concatenate(chunks)) / (2 * np.pi * MIM_FREQUENCY)
         sizes = [(side, side) for side in MIM_PAIR_SIDES]
+        total = 2 * PAIRS * len(sizes)
+        chunks = [read_columns(folder / f"mimpairs_{index}.txt", min(CHUNK, total - index * CHUNK))[1][0]
+                  for index in range(-(-total // CHUNK))]
+        values = np.abs(np.concatenate(chunks)) / (2 * np.pi * MIM_FREQUENCY)
     else:
         run_ngspice(folder, pair_deck(device, process, library))
         sizes = PAIR_SIZES[device]

@@ -313,3 +313,13 @@ def test_failed_ngspice_run_fails_the_command(tmp_path, monkeypatch):
 def test_every_corner_and_temperature_is_a_job():
     sweeps, mims, pairs = tables.jobs(Path("/runs"), "/kit/sky130.lib.spice")
     assert len(sweeps) == 2 * 3 * 3 and len(mims) == 3 and len(pairs) == 9
+
+
+def test_mim_pairs_with_a_missing_chunk_fail(tmp_path, monkeypatch):
+    # Each wrdata file of the MIM pairs must be there with its own count of vectors
+    monkeypatch.setattr(tables, "run_ngspice", lambda folder, text: Path(folder).mkdir(parents=True, exist_ok=True))
+    folder = tmp_path / "pairs_mim_tt"
+    folder.mkdir()
+    (folder / "mimpairs_0.txt").write_text(" ".join(["1e6 1e-8"] * tables.CHUNK) + "\n")
+    with pytest.raises(tables.TableError, match="mimpairs_1.txt"):
+        tables.pair_job(("mim", "tt", str(tmp_path), "/kit/sky130.lib.spice"))
