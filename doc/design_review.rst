@@ -243,8 +243,9 @@ it was fixed or listed.
      - high
      - The latch is set by the comparator level, so a comparator that is
        still tripped when the precharge ends starts a new cycle with a new
-       SPIKE edge. An anti-blooming nfet from VDD to IN, gated by TH, keeps
-       the input node from forward-biasing the photodiode.
+       SPIKE edge. An anti-blooming nfet from VDD to IN, gated by TH, feeds
+       the input node, but at 30 times full scale and above it no longer
+       keeps IN above ground, and the photodiode is forward-biased.
      - The overload testbench at 1.3, 2 and 10 times full scale, a row of the
        project's own configuration (the smallest overload count may not fall
        below the full-scale count of the same run), at every corner on the

@@ -101,13 +101,15 @@ sensitivity of the count from ``atris/invariants.py``.
      -
      - 3.04
 
-The signoff run of the floorplanned core measured 3.27 % over 30 samples,
-whose own uncertainty is about 13 %, so the two agree. Charge injection and
-the spread of Tres are not folded yet. The mirrors run at inversion
-coefficients of about 6 and 9, where gm/ID is 5.6 and 4.5 /V, so each mirror
-device adds 2.8 to 3.5 % of current spread, and the bias ratio's share is as
-large as the matched pair's. The fs_sigma row (3 %) needs the matched area of M1 and M2
-and a longer or wider mirror, which is the optimiser's choice.
+The signoff run of the floorplanned core measured 3.27 % in CI's draw of 30
+fixed seeds, whose own uncertainty is about 13 %, so the two agree on that
+draw. Fresh draws with the periphery branches varied read well above both.
+Charge injection and the spread of Tres are not folded yet. The mirrors run
+at inversion coefficients of about 6 and 9, where gm/ID is 5.6 and 4.5 /V,
+so each mirror device adds 2.8 to 3.5 % of current spread, and the bias
+ratio's share is as large as the matched pair's. The fs_sigma row (3 %)
+needs the matched area of M1 and M2 and a longer or wider mirror, which is
+the optimiser's choice.
 
 Predictions of the present core
 -------------------------------

@@ -63,7 +63,7 @@ The core (`pdm_core`) holds the integrator, the reference, the comparator, the t
 | C1, C2 | 1 x 2 MIM, 4.95 fF each | Delay capacitors of the dump ramp R1 and the precharge ramp R2 |
 | D1S, D2S | 1.33/2 and 1.4/1 | Ramp sources from VB3, sized for the extracted ramp nodes |
 | SF, SP, SD | 0.42/0.5 | Frame reset, precharge and dump switches |
-| AB | 0.42/4, gate on TH | Anti-blooming clamp: keeps IN above ground far above full scale |
+| AB | 0.42/4, gate on TH | Anti-blooming clamp. At 30 times full scale (300 nA) and above, it no longer holds IN above ground, and the photodiode is forward-biased |
 | NBS, NBD | 0.42/8 and 0.42/4 | Bias `vbn` of the trip stage's limited pull-down, about 12 nA |
 | Logic | 0.42/0.5, keeper source RS 0.42/4 | Trip stage, cycle latch, two ramp senses, SPIKE and PRE gates |
 
@@ -77,7 +77,7 @@ Both ramps stop within a gate delay of their trip, so each swings C1 or C2 by ab
 
 ## Testbenches
 
-Each bench is a plain ngspice deck that `signoff` runs on the extracted netlist at every corner. The periphery bias branches are diode-connected pfets fed from ideal currents on a supply of their own, so the pixel's VDD carries the pixel only. Each bias line also carries 1 pF to the periphery supply, for the column line that the pixels of a column share. Without it every switching edge in one pixel kicks VB3 by up to 50 mV, which moves its ramp currents by half. Each bench saves only the vectors that its figures read. The netlist is extracted with its wiring capacitance and without wiring resistance, which the CI budget shows to be immaterial here and three to four times as costly to simulate.
+Each bench is a plain ngspice deck that `signoff` runs on the extracted netlist at every corner. The periphery bias branches are diode-connected pfets fed from ideal currents on a supply of their own, so the pixel's VDD carries the pixel only. Each bias line also carries 1 pF to the periphery supply, for the column line that the pixels of a column share. Without it every switching edge in one pixel kicks VB3 by up to 50 mV, which moves its ramp currents by half. The first frame after power-up counts far from its settled value, because the periphery branches have not yet settled the bias lines, so discard it and never trim on it. Each bench saves only the vectors that its figures read. The netlist is extracted with its wiring capacitance and without wiring resistance, which the CI budget shows to be immaterial here and three to four times as costly to simulate.
 
 Every simulation uses the KLU solver, gear integration and `reltol=1e-4` at a 2 ns maximum step, set in a `.option` line of each deck and in the `[spice]` table of the configuration. With ngspice's default trapezoidal rule and `reltol=1e-3` the cycle lengths wander by 2 % from one period to the next, and at 10 times full scale some dumps end after a few ns.
 
@@ -98,7 +98,7 @@ The project adds these rows to the specification's. The first four gate every ru
 | `packet` (stretch) | `timing.packet_ns` | at most 250 ns |
 | `clean_cycle_dump` (stretch) | `timing.spike_shortest_ns` | at least 50 ns, the shortest planned Tres |
 
-The trim search, the inl, dark and vth benches and the Monte Carlo statistics beyond the 30 samples that signoff draws are not built yet. When the inl bench lands, CI runs the specification's short form of 5 currents at every corner and `make release` all 16.
+The trim search, the inl, dark and vth benches and the Monte Carlo statistics beyond the 30 samples that signoff draws are not built yet. When the inl bench lands, CI runs the specification's short form of 5 currents at every corner and `make release` all 16. The built pixel already fails the INL row at two crossings, both at 70 C and 2.97 V with low passives: ff devices (fast and hot at low supply) and ss devices (passives against transistors). Near full scale it fires in pairs there, because the comparator is still tripped when a cycle ends, so the next cycle starts at once and precharges its packet from a TH that has not recovered.
 
 The 2 ns step has converged. A run of `benches/fs.sp` by hand at tt on the schematic at the former sizes (Cint and Creset 3.65 um, D1S 1.33/4, D2S 1.4/2), outside CI and with only its step edited, reads:
 
@@ -180,12 +180,12 @@ The extracted figures come from `make test` (`signoff run signoff/pdm_pixel.toml
 | supply_ua | tt | 0.968 | 1.592 | 1 |
 | supply_ua | slow | 0.785 | 1.247 | 1 |
 | supply_ua | fast | 1.228 | 2.047 | 1 |
-| fs_count_untrimmed, sigma/mean of 30 samples | tt | not run | 3.27 % | 3 % |
+| fs_count_untrimmed, sigma/mean of CI's 30 fixed seeds | tt | not run | 3.27 % | 3 % |
 | overload_margin | tt, slow, fast | 109, 85, 136 | 69, 59, 83 | at least 0 |
 | pdm_core area | | | 863.7 um2 | 900 um2 |
 | wiring capacitance of the signal nets | | | 188.4 fF | |
 
-The wiring figure is the sum over the signal nets of `make netcap` on the same extraction, supplies excluded, with each coupling capacitor counted at both its nets; the placer-routed core before it carried 258.1 fF. The net capacitance document lists every net. The extracted pixel switches about 165 fF a count against 62 fF on the schematic, because the nets that cross between the latch and ramp strips (QB, D1B, EN, D2B) and SPIKE carry 7 to 14 fF each, and the comparator delay grows with the 5.1 fF on CMP. The timing bench now takes `vtrip_v` where CMP falls through mid-rail rather than where the trip flag does, because a trip flag that latches with the comparator (as in two of the study's candidates) has no static crossing. The rows marked "from the CMP trip" and the SD to SP gap come from `make test` on the commit that made that change, with the same core. At tt on the extracted netlist, halving the step to 1 ns left the fs count at 238 and moved the supply by 0.11 % and the timing figures by at most 0.5 %. `signoff/pending` carries each missed row with its figure. The supply row stands there as out of reach for the sequencers tried: three drawn attempts of a leaner sequencer (`lean_latch`) read at best 1.450, 1.147 and 1.851 uA after extraction, and on the schematic that sequencer meets the row at fast only with under about 0.5 fF of wiring on each of its eleven switched nets (supply budget document, sections Switched nets at a fixed wiring, Drawn attempts and Out of reach).
+The wiring figure is the sum over the signal nets of `make netcap` on the same extraction, supplies excluded, with each coupling capacitor counted at both its nets; the placer-routed core before it carried 258.1 fF. The net capacitance document lists every net. The extracted pixel switches about 165 fF a count against 62 fF on the schematic, because the nets that cross between the latch and ramp strips (QB, D1B, EN, D2B) and SPIKE carry 7 to 14 fF each, and the comparator delay grows with the 5.1 fF on CMP. The timing bench now takes `vtrip_v` where CMP falls through mid-rail rather than where the trip flag does, because a trip flag that latches with the comparator (as in two of the study's candidates) has no static crossing. The rows marked "from the CMP trip" and the SD to SP gap come from `make test` on the commit that made that change, with the same core. At tt on the extracted netlist, halving the step to 1 ns left the fs count at 238 and moved the supply by 0.11 % and the timing figures by at most 0.5 %. Fresh draws with the periphery branches varied read well above CI's sigma figure, so the sigma row misses by more than that figure shows. `signoff/pending` carries each missed row with its figure. The supply row stands there as out of reach for the sequencers tried: three drawn attempts of a leaner sequencer (`lean_latch`) read at best 1.450, 1.147 and 1.851 uA after extraction, and on the schematic that sequencer meets the row at fast only with under about 0.5 fF of wiring on each of its eleven switched nets (supply budget document, sections Switched nets at a fixed wiring, Drawn attempts and Out of reach).
 
 ## Repository
 
