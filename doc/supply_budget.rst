@@ -518,7 +518,7 @@ which is the same file as attempt 3's, and attempt 3's run passed that check.
      - 1.004 and 0 at tt and fast
      - 1.001 and 0 at each corner
      - 1.001 to 1.002 and 0 at each corner
-   * - fs sigma at tt, CI's 30 fixed seeds (%)
+   * - fs sigma at tt, signoff's 30 fixed seeds (%)
      - 3.27
      - 4.01
      - 4.84
